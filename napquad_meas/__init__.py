@@ -1,0 +1,1 @@
+"""Measurements of the napquad oscillator's waveforms."""

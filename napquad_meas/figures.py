@@ -1,0 +1,97 @@
+"""The oscillator's figures, as the datasheet defines them."""
+
+import numpy as np
+
+from . import sine
+from .waveform import MeasurementError
+
+
+def phase_error_deg(time, vo1, vo2, start, stop):
+    """|phase(VO2) - phase(VO1) - 90| from the fundamentals over VO1's whole cycles."""
+    lead = sine.phase_lead_degrees(time, vo2, vo1, start, stop)
+    return abs((lead - 90 + 180) % 360 - 180)
+
+
+def ratio_db(time, vo1, vo2, start, stop):
+    """20 log10 of the fundamental amplitude of VO1 over that of VO2."""
+    first = abs(sine.spectrum_over(time, vo1, start, stop, count=1)[0])
+    second = abs(sine.spectrum_over(time, vo2, start, stop, reference=vo1, count=1)[0])
+    if first == 0 or second == 0:
+        raise MeasurementError("an output has no fundamental")
+    return 20 * np.log10(first / second)
+
+
+def amplitude_mv(time, vo1, start, stop):
+    """Mean half peak-to-peak of VO1's whole cycles, in mV."""
+    _, amplitudes = sine.cycle_amplitudes(time, vo1, start, stop)
+    return 1e3 * np.mean(amplitudes)
+
+
+def settle_ms(time, vo1, enable, stop, tolerance=0.05, final_cycles=10):
+    """Time from enable after which every cycle amplitude of VO1 stays within
+    tolerance of the mean of the last final_cycles cycles, in ms.
+
+    Cycles are counted about VO1's mean over its last final_cycles cycles,
+    so the start-up transient of the DC level does not split them.
+    """
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, enable, stop)
+    if len(amplitudes) < final_cycles + 1:
+        raise MeasurementError(f"only {len(amplitudes)} cycles after enable")
+    tail_start = ends[-final_cycles - 1]
+    _, tail_values = sine.window(time, vo1, tail_start, ends[-1])
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, enable, stop, level=np.mean(tail_values))
+    final = np.mean(amplitudes[-final_cycles:])
+    outside = np.nonzero(np.abs(amplitudes - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        return 0.0
+    return 1e3 * (ends[outside[-1]] - enable)
+
+
+def quadrature_cycles(time, vo1, vo2, start, stop, low=0.160, high=0.240, tolerance_deg=10.0):
+    """Cycles of VO1 in [start, stop] with a 160 to 240 mV amplitude whose preceding
+    VO2 rising crossing leads VO1's by 90 +- tolerance_deg degrees."""
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, start, stop)
+    span_time, span_vo1 = sine.window(time, vo1, start, stop)
+    _, span_vo2 = sine.window(time, vo2, start, stop)
+    vo1_rising = sine.rising_crossings(span_time, span_vo1, np.mean(span_vo1))
+    vo2_rising = sine.rising_crossings(span_time, span_vo2, np.mean(span_vo2))
+    count = 0
+    for begin, end, amplitude in zip(vo1_rising[:-1], ends, amplitudes):
+        period = end - begin
+        earlier = vo2_rising[(vo2_rising <= end) & (vo2_rising > end - period)]
+        if len(earlier) != 1:
+            continue
+        lead = 360 * (end - earlier[0]) / period
+        if low <= amplitude <= high and abs(lead - 90) <= tolerance_deg:
+            count += 1
+    return count
+
+
+def mean_current_ua(time, supply_current, reference, start, stop):
+    """Mean of supply_current over the whole cycles of reference in [start, stop], in uA.
+
+    ngspice gives a source's current flowing into its positive terminal, so the
+    supply's own current is negated here to read as drawn current.
+    """
+    crossings = sine.whole_cycles(time, reference, start, stop)
+    grid = np.linspace(crossings[0], crossings[-1], 20001)
+    return -1e6 * np.mean(np.interp(grid, time, supply_current))
+
+
+def overshoot_pct(time, vo1, step, stop, before=10, final_cycles=10):
+    """(peak envelope - final) / (final - initial) * 100 for a step of the amplitude target at `step`.
+
+    The envelope is VO1's cycle amplitude. Initial is the mean of the `before`
+    cycles ending at the step, final that of the last final_cycles cycles.
+    """
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, time[0], stop)
+    earlier = amplitudes[ends <= step]
+    later = amplitudes[ends > step]
+    if len(earlier) < before or len(later) < final_cycles + 1:
+        raise MeasurementError("too few cycles around the step")
+    initial = np.mean(earlier[-before:])
+    final = np.mean(later[-final_cycles:])
+    if abs(final - initial) < 1e-3 * abs(final):
+        raise MeasurementError("the amplitude did not move with the step")
+    peak = later.max() if final > initial else later.min()
+    return 100 * (peak - final) / (final - initial)
