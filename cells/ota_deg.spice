@@ -1,0 +1,92 @@
+* ota_deg: degenerated transconductor, NFET pair folded into PFET cascodes
+
+.subckt ota_deg VDD VSS P N Z BIAS EN
+
+* bias input, one NFET unit at 250 nA
+* Every ratio below is a count of identical units (NFET 2/8, PFET 1/4, PFET
+* cascode 1/0.5), because the kit's W bins move the threshold between sizes.
+XMB0 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PFET gate and cascode bias, 500 nA
+* RPB drops about 0.17 V, which with the Vsg step from the 1/4 units to the
+* 1/0.5 cascodes leaves the fold sources about 0.3 V. Two units here halve the
+* mirror ratio into MPS, because signal coupled into pb through the MPS drain
+* capacitance is multiplied by that ratio and shows up as excess phase.
+XMNB0 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB1 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPB pb pcas VSS sky130_fd_pr__res_high_po w=0.35 l=350
+XMPB0 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB1 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBC0 pb pcas pbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBC1 pb pcas pbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NFET cascode bias, about 125 nA through two stacked PFET units
+* The LVT plus regular diode stack puts the sink drain near 0.4 V, well inside
+* the room left below Z = 0.75 V.
+XMPN1 ncx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN2 ncas pb ncx VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND1 ncas ncas ncm ncm sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND2 ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable
+* With EN low pb is pulled to VDD, so every PFET source is off and Z floats.
+* The NFET side follows BIAS, which the bias block leaves unpowered.
+XMEN pb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input pair, weak inversion at 1.5 uA, body to source in isolated p-wells
+* Only the N-side drain is folded to Z, so no mirror sits in the signal path and
+* Gm is set by Rs and the pair alone. The P-side drain goes straight to VDD.
+XM1 VDD P sp sp sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 fold N sn sn sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* degeneration, about 250 kOhm, so gm*Rs/2 is near 4.5 and Gm is near 3.14 uS
+XRS sp sn VSS sky130_fd_pr__res_high_po w=0.35 l=258
+
+* split tails, six units each
+XMT10 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT11 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT12 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT13 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT14 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT15 sp BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT20 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT21 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT22 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT23 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT24 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT25 sn BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fold source, ten units (2.5 uA = 1.5 uA pair + 1.0 uA cascode)
+* Ip must stay above the N-side tail, otherwise M2 can pull the fold node into
+* a second, collapsed operating point.
+XMPS0 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS1 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS2 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS3 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS4 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS5 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS6 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS7 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS8 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS9 fold pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output cascodes, four short units to keep their gate-source capacitance small
+XMPC0 Z pcas fold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC1 Z pcas fold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC2 Z pcas fold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC3 Z pcas fold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascoded sink, four units (1.0 uA), cascode at moderate inversion
+XMNC Z ncas zx VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS0 zx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS1 zx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS2 zx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS3 zx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+Cw_fold fold VSS 4f
+Cw_sp sp VSS 3f
+Cw_sn sn VSS 3f
+Cw_pb pb VDD 4f
+Cw_BIAS BIAS VSS 6f
+.ends ota_deg
