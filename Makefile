@@ -3,23 +3,25 @@
 PYTHON ?= python3
 SIGNOFF = signoff
 CONFIG = signoff/napquad.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test deps unit signoff osc sim clean
+.PHONY: test tools unit signoff osc sim clean
 
-test: deps unit signoff
+test: tools unit signoff
 
-deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+tools:
+	scripts/install-tools
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, whole; a failure in one still runs the others
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota CORNER=ss_cold
-osc: deps
+osc: tools
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
 sim:
