@@ -20,7 +20,7 @@ While EN is low, node 2 is held at VREF and gm3 is preset to about 1.5/R, so the
 
 ## Results
 
-All figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout extracted yet). They were made by `signoff run signoff/napquad.toml` on 2026-12-25 in a clean clone, which ended in SIGNOFF OPEN because the rows in `signoff/pending` are still open. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
+All figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout extracted yet). They were made by the CI run (`.ci/run`, which calls `signoff run signoff/napquad.toml`) on 2026-12-25 in a clean clone, and that run ended in SIGNOFF OPEN because the rows in `signoff/pending` are still open. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ make osc     # installs what is missing, runs the oscillator at tt and prints it
 make test    # installs what is missing, runs the measurement tests, then signoff run
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. One `osc` run takes about 35 s on one core. The whole CI run (`.ci/run`: the tests and `signoff run`) took 2 min 8 s of wall time on 8 cores on 2026-12-25, most of it in the two 30-sample mismatch rows.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. One `osc` run takes about 35 s on one core. The whole CI run (`.ci/run`: the tests and `signoff run`) took 1 min 58 s of wall time on 8 cores on 2026-12-25.
 
 ## Contents
 
