@@ -90,4 +90,4 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - blocks the later trim
      - The trim is a current-gain stage after the degenerated pair with its ratio set by a trim current, checked for range, headroom and distortion at 10 and 100 kHz before the core is drawn.
      - trim benches, when the trim is built
-     - Not built yet (listed).
+     - The case holds. The ``ota`` bench at tt, run on 2026-12-25 with its bias current scaled in a copy of the deck, gives Gm = 3.13 µS at 250 nA, 3.43 µS at twice and 3.59 µS at four times that (14.5 µA for the OTA), and 0.91 µS at 1/17. The frequency would then span about 14 to 56 kHz. The trim is not built yet (listed).
