@@ -5,27 +5,50 @@
 XV1 VDD VSS N2 VCM N1 W1 BO1 BF1 EN vdba
 XV2 VDD VSS VCM N1 N2 W2 BO2 BF2 EN vdba
 
-* integrating capacitors, top plate on the node
-XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* integrating capacitors, eight 25 um MIM units each, top plate on the node
+* The layout puts both in one common-centroid array with a ring of dummies on VSS.
+XC1_0 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_2 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_3 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_4 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_5 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_6 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC1_7 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_0 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_1 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_3 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_4 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_5 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_6 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2_7 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* loss resistor R, four equal units so the tap sits at 1/4 from VCM
-XR1 N1 RA VSS sky130_fd_pr__res_high_po w=0.35 l=808
-XR2 RA RB VSS sky130_fd_pr__res_high_po w=0.35 l=808
-XR3 RB TAP VSS sky130_fd_pr__res_high_po w=0.35 l=808
-XR4 TAP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=808
+* loss resistor R, sixteen 202 um units, the tap after the twelfth from N1
+XR0 N1 R1 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR1 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR2 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR3 R3 R4 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR4 R4 R5 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR5 R5 R6 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR6 R6 R7 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR7 R7 R8 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR8 R8 R9 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR9 R9 R10 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR10 R10 R11 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR11 R11 TAP VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR12 TAP R13 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR13 R13 R14 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR14 R14 R15 VSS sky130_fd_pr__res_high_po_0p35 l=202
+XR15 R15 VCM VSS sky130_fd_pr__res_high_po_0p35 l=202
 
 * negative conductance
 XG3 VDD VSS N1 TAP VCM ITAIL negres
 
-* node 1 carries R's poly and gm3's drains; a small MIM on node 2 matches them
-XCD N2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* node 1 carries R's poly and gm3's drains, so node 2 gets MIM units to match
+XCD0 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCD1 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * park switch: holds node 2 at VREF while EN is low; long L keeps its off leakage small
 XMPARK N2 EN VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* estimated wiring: node runs to the capacitor array and the followers, and their crossing
-Cw_n1 N1 VSS 20f
-Cw_n2 N2 VSS 20f
-Cw_n1n2 N1 N2 2f
 .ends core

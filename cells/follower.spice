@@ -9,8 +9,18 @@ XMB0 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 
 * follower, body to source in an isolated p-well
 * The gain is gm/(gm + 1/RL + gds), so against the 100 kOhm load MF needs gm near
-* 250 uS. It is wide and long to sit in weak inversion with a small gds.
-XMF VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+* 250 uS. It is wide and long to sit in weak inversion with a small gds, ten pair units
+* in parallel, because the kit's standard library has no bin above W = 100 um.
+XMF0 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF1 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF2 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF3 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF4 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF5 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF6 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF7 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF8 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF9 VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sink, fifteen units (3.75 uA)
 XMS0 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,6 +39,4 @@ XMS12 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMS13 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS14 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire load
-Cw_OUT OUT VSS 5f
 .ends follower
