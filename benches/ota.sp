@@ -9,8 +9,9 @@ REN en_src en 1k
 
 * Z is held at VCM, so i(vz) is the output current
 VP p 0 dc {vcm} ac 1 sin({vcm} 0.25 50k)
+VN n 0 dc {vcm} ac 0
 VZ z vcm dc 0 ac 0
-X1 vdd 0 p vcm z bias en ota_deg
+X1 vdd 0 p n z bias en ota_deg
 
 .control
 set num_threads=1
@@ -21,11 +22,20 @@ op
 let ota_ioffset_na = 1e9*i(vz)
 print ota_ioffset_na
 
-* Gm and excess phase at 50 kHz
+* Gm and excess phase at 50 kHz, from P as OTA1 is driven
 ac lin 1 50k 50k
 let ota_gm_us = 1e6*mag(i(vz))
-let ota_phase_deg = -180/pi*ph(i(vz))
-print ota_gm_us ota_phase_deg
+let ota_phase_p_deg = -180/pi*ph(i(vz))
+print ota_gm_us ota_phase_p_deg
+
+* from N as OTA2 is driven, whose excess phase is the one that sets the quadrature
+alter @vp[acmag] = 0
+alter @vn[acmag] = 1
+ac lin 1 50k 50k
+let ota_gm_n_us = 1e6*mag(i(vz))
+let ota_phase_deg = -180/pi*ph(-i(vz))
+print ota_gm_n_us ota_phase_deg
+alter @vn[acmag] = 0
 
 * output resistance at Z = VCM, VCM - 0.25 V and VCM + 0.25 V
 alter @vp[acmag] = 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from napquad_meas import figures, sine
+from napquad_meas import figures, ratio, sine
 from napquad_meas.post import edge_time
 from napquad_meas.waveform import MeasurementError, load
 
@@ -109,6 +109,17 @@ def test_ratio_in_both_orders():
     expected = 20 * np.log10(0.2 / 0.19)
     assert figures.ratio_db(time, big, small, START, STOP) == pytest.approx(expected, abs=1e-3)
     assert figures.ratio_db(time, small, big, START, STOP) == pytest.approx(-expected, abs=1e-3)
+
+
+def test_ratio_bench_gives_each_figure_of_its_sample():
+    time = time_axis(stop=1.01e-3)
+    vo1 = tone(time, amplitude=0.19, freq=47e3)
+    vo2 = tone(time, amplitude=0.2, phase_deg=90.4, dc=0.55, freq=47e3)
+    result = ratio.measure({"time": time, "vo1": vo1, "vo2": vo2})
+    assert result["ratio_db"] == pytest.approx(20 * np.log10(0.19 / 0.2), abs=1e-3)
+    assert result["phase_error_deg"] == pytest.approx(0.4, abs=0.01)
+    assert result["amplitude_mv"] == pytest.approx(190, rel=2e-3)
+    assert result["freq_khz"] == pytest.approx(47, rel=1e-4)
 
 
 # supply current

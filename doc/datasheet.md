@@ -18,9 +18,9 @@ The figures of this build are from `signoff run signoff/napquad.toml` of 2026-12
 
 The phase of VO2 against VO1 departs from 90° by
 
-    phase error ≈ atan(G2 / ω0·C2) − φ(OTA2) + Cc/C2
+    phase error ≈ atan(G2 / ω0·C2) − φ(OTA2) − Cc/C2
 
-where G2 is the net conductance at node 2, φ(OTA2) the excess phase of OTA 2 from its input to its output, and Cc the coupling capacitance from node 1 to node 2. The G2 term leads and the OTA term lags, so they partly cancel. To first order the Gm and capacitor mismatch do not move the phase, because they only scale one integrator.
+where G2 is the net conductance at node 2, φ(OTA2) the excess phase of OTA 2 from its input to its output, and Cc the coupling capacitance from node 1 to node 2. The G2 term leads, while the OTA term and the coupling lag, so they partly cancel. To first order the Gm and capacitor mismatch do not move the phase, because they only scale one integrator.
 
 | Source | Sensitivity at 48.7 kHz (ω0·C2 = 3.1 µS) | This build, tt |
 |---|---|---|
