@@ -1,4 +1,5 @@
 follower testbench
+.include cells/follower.spice
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -1,4 +1,5 @@
 negres gm3 against its tail current
+.include cells/negres.spice
 .param itail=100n
 
 Vdd vdd 0 {vdd}
@@ -11,12 +12,24 @@ Vtap tap 0 dc {vcm} ac 1 sin({vcm} 52m 50k)
 Itail ctl itail {itail}
 Xdut vdd 0 out tap vcm itail negres
 
-* copy of the core's R (four 808 um units) to scale gm3 at each corner
+* copy of the core's R (sixteen 202 um units) to scale gm3 at each corner
 Vrep rep 0 0.25
-XRrep1 rep rep1 0 sky130_fd_pr__res_high_po w=0.35 l=808
-XRrep2 rep1 rep2 0 sky130_fd_pr__res_high_po w=0.35 l=808
-XRrep3 rep2 rep3 0 sky130_fd_pr__res_high_po w=0.35 l=808
-XRrep4 rep3 0 0 sky130_fd_pr__res_high_po w=0.35 l=808
+XRrep0 rep rep1 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep1 rep1 rep2 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep2 rep2 rep3 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep3 rep3 rep4 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep4 rep4 rep5 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep5 rep5 rep6 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep6 rep6 rep7 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep7 rep7 rep8 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep8 rep8 rep9 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep9 rep9 rep10 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep10 rep10 rep11 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep11 rep11 rep12 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep12 rep12 rep13 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep13 rep13 rep14 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep14 rep14 rep15 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRrep15 rep15 0 0 sky130_fd_pr__res_high_po_0p35 l=202
 
 .control
 set num_threads=1

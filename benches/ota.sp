@@ -1,4 +1,5 @@
 ota_deg testbench
+.include cells/ota_deg.spice
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

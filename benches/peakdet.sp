@@ -1,4 +1,5 @@
 peakdet error against a 200 mV sine on VO1
+.include cells/follower.spice
 .param amp=0.215 mod=0
 
 Vdd vdd 0 {vdd}
