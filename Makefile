@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim clean
+.PHONY: test tools unit signoff osc sim stdlib crossings clean
 
 test: tools unit signoff
 
@@ -26,6 +26,14 @@ osc: tools
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole circuit at tt through the kit's standard ngspice library; CI runs it after signoff
+stdlib: tools
+	scripts/stdlib
+
+# block benches and osc at the crossings, outside CI; rewrites doc/crossings.md
+crossings: tools
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
