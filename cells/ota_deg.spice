@@ -8,13 +8,15 @@
 XMB0 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PFET gate and cascode bias, 500 nA
-* RPB drops about 0.17 V, which with the Vsg step from the 1/4 units to the
+* RPB drops about 0.14 V, which with the Vsg step from the 1/4 units to the
 * 1/0.5 cascodes leaves the fold sources about 0.3 V. Two units here halve the
 * mirror ratio into MPS, because signal coupled into pb through the MPS drain
 * capacitance is multiplied by that ratio and shows up as excess phase.
 XMNB0 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB1 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRPB pb pcas VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* Any longer and the output cascode runs out of room at Z = VCM + 0.25 V with
+* high resistors, 1.7 V and 70 C, where the drop is largest.
+XRPB pb pcas VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XMPB0 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB1 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPBC0 pb pcas pbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
