@@ -3,7 +3,7 @@
 
 # values still open
 set rs_length 258
-set rs_segments 4
+set rs_segments 8
 set cd_size 4.3
 
 set rpb_length 350
@@ -75,15 +75,6 @@ proc touch {name net x} {
 # metal2 from a via1 at (x, y) to the net's track
 proc stub {x y name net} {
     via1 $x $y
-    set net [trackname $name $net]
-    set ty $::track($name,$net)
-    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $ty
-    via2 $x $ty
-    touch $name $net $x
-}
-
-# metal2 from a point already on metal2
-proc drop {x y name net} {
     set net [trackname $name $net]
     set ty $::track($name,$net)
     rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $ty
@@ -321,8 +312,9 @@ set y [group pfc.g 0.0 {{1pb 2pb} {1pcas 2pcas} {1en 2en} {1vdd 2vdd}}]
 
 set y_pfc [expr {$y + 1.415 + 0.75}]
 set y [expr {$y_pfc + 1.415 + 0.3}]
-set y [group pfc.s $y {{1vdd 2vdd} {1fold 2fold} {1pbx 2pbx} {1ncx 2ncx} {1ncas 2ncas} {N1 N2} {1pb 2pb}}]
-set y [group na1.g $y {{BO1 BO2} {1vss 2vss}}]
+# The output track runs between VDD and VSS, away from pb and ncas.
+set y [group pfc.s $y {{1pb 2pb} {1pbx 2pbx} {1ncx 2ncx} {1ncas 2ncas} {1fold 2fold} {1vdd 2vdd} {N1 N2}}]
+set y [group na1.g $y {{1vss 2vss} {BO1 BO2}}]
 
 # tail and bias mirrors, interleaved over two rows
 set y_na1 [expr {$y + 1.87 + 0.75}]
@@ -430,7 +422,7 @@ foreach c $chains {
 set top_slots [pack $top_links]
 set bottom_slots [pack $bottom_links]
 
-set rowi_slots {VDD 1sp 1sn 2sp 2sn 1fold 2fold 1tp 1tn 2tp 2tn {N1 N2} {1zx 2zx} {1ncas 2ncas} {1ncm 2ncm} VSS}
+set rowi_slots {VSS {N1 N2} VDD 1sp 1sn 2sp 2sn 1fold 2fold 1tp 1tn 2tp 2tn {1zx 2zx} {1ncas 2ncas} {1ncm 2ncm}}
 set end_slots {1sp 1sn 2sp 2sn 1pb 1pcas 2pb 2pcas}
 set bank_height [expr {[llength $bottom_slots] * 0.8 + 0.9 + $rpb_l + 3.2 + 0.9 + [llength $top_slots] * 0.8 + 0.4}]
 set y_ends [expr {max($top_rows, $bank_height)}]
