@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim stdlib crossings clean
+.PHONY: test tools unit signoff osc sim stdlib crossings layout clean
 
 test: tools unit signoff
 
@@ -34,6 +34,11 @@ stdlib: tools
 # block benches and osc at the crossings, outside CI; rewrites doc/crossings.md
 crossings: tools
 	$(PYTHON) scripts/crossings.py
+
+# core layout from the kit's device generators; magic writes beside its working folder
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
 
 clean:
 	rm -rf build
