@@ -46,8 +46,8 @@ XR15 R15 VCM VSS sky130_fd_pr__res_high_po_0p35 l=202
 XG3 VDD VSS N1 TAP VCM ITAIL negres
 
 * node 1 carries R's poly and gm3's drains, so node 2 gets MIM units to match
-XCD0 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCD1 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCD0 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCD1 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * park switch: holds node 2 at VREF while EN is low; long L keeps its off leakage small
 XMPARK N2 EN VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42

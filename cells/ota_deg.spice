@@ -16,7 +16,16 @@ XMNB0 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XMNB1 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Any longer and the output cascode runs out of room at Z = VCM + 0.25 V with
 * high resistors, 1.7 V and 70 C, where the drop is largest.
-XRPB pb pcas VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRPB0 pb rpb1 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB1 rpb1 rpb2 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB2 rpb2 rpb3 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB3 rpb3 rpb4 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB4 rpb4 rpb5 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB5 rpb5 rpb6 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB6 rpb6 rpb7 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB7 rpb7 rpb8 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB8 rpb8 rpb9 VSS sky130_fd_pr__res_high_po_0p35 l=30
+XRPB9 rpb9 pcas VSS sky130_fd_pr__res_high_po_0p35 l=30
 XMPB0 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB1 pbx pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPBC0 pb pcas pbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,8 +53,16 @@ XM1B VDD P sp sp sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 XM2A fold N sn sn sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2B fold N sn sn sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* degeneration, about 250 kOhm, so gm*Rs/2 is near 4.5 and Gm is near 3.14 uS
-XRS sp sn VSS sky130_fd_pr__res_high_po w=0.35 l=258
+* degeneration, about 245 kOhm, so gm*Rs/2 is near 4.3 and Gm is near 3.3 uS
+* Eight segments, so the layout can interleave both OTAs' Rs in one array.
+XRS0 sp rs1 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS1 rs1 rs2 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS2 rs2 rs3 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS3 rs3 rs4 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS4 rs4 rs5 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS5 rs5 rs6 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS6 rs6 rs7 VSS sky130_fd_pr__res_high_po_0p35 l=29.6
+XRS7 rs7 sn VSS sky130_fd_pr__res_high_po_0p35 l=29.6
 
 * split tails, six units each, cascoded
 * The tail conductance adds to Gm when the signal is on the folded side and takes

@@ -2,11 +2,11 @@
 # Run in the output folder: magic -dnull -noconsole -rcfile <sky130A.magicrc> core.tcl
 
 # values still open
-set rs_length 258
+set rs_length 236.8
 set rs_segments 8
-set cd_size 4.3
+set cd_size 5.0
 
-set rpb_length 350
+set rpb_length 300
 set rpb_segments 10
 set r_length 202
 
