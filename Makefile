@@ -17,7 +17,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a failure in one still runs the others
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota CORNER=ss_cold
@@ -36,7 +36,7 @@ crossings: tools
 	$(PYTHON) scripts/crossings.py
 
 # core layout from the kit's device generators; magic writes beside its working folder
-layout:
+layout: tools
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
 
