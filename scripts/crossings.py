@@ -29,7 +29,7 @@ BENCHES = [
     ("peakdet", "peakdet", "crossings/napquad.toml", []),
     ("agc", "agc_range", "crossings/napquad.toml", []),
     ("bias", "bias", "crossings/napquad.toml", []),
-    ("core", "core", "crossings/napquad_core.toml", ["--schematic"]),
+    ("core", "core", "crossings/napquad_core.toml", []),
 ]
 
 
@@ -140,10 +140,11 @@ def write(corners, runs, started, seconds):
         f"These figures were made by `make crossings` on {started:%Y-%m-%d} from commit {head}{dirty}, "
         f"in {seconds / 60:.1f} min of wall time with {WORKERS} runs at once. "
         "Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, "
-        "on the schematic, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. "
+        "with `signoff sim CONFIG BENCH --corner NAME --samples 0`. "
+        "The osc and core benches simulate the extracted core, and the other block benches their schematics. "
         "The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.",
         "",
-        "Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossing is a single run. "
+        "Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. "
         "Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, "
         "so their verdicts at a crossing are given for information and do not bind.",
         "",
