@@ -2,9 +2,9 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit 4ef031c, in 1.8 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, on the schematic, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit 1f0536b, in 2.3 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
-Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
+Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -18,16 +18,8 @@ Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossin
 
 ## Misses and failed runs
 
-- osc at ss_cold_low: frequency missed, 63.6104 kHz (at least 37.5, at most 62.5) at ss_cold_low.
-- osc at ff_hot_1v7_high: frequency missed, 35.9741 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
-- osc at tt_hot_high: frequency missed, 36.9664 kHz (at least 37.5, at most 62.5) at tt_hot_high.
-- ota at ss_cold_low: ota_phase missed, 0.1457612 deg (at most 0.12) at ss_cold_low.
-- ota at ss_hot_high: ota_phase missed, 0.1460036 deg (at most 0.12) at ss_hot_high.
-- ota at ff_hot_1v7_low: ota_phase missed, 0.138188 deg (at most 0.12) at ff_hot_1v7_low.
-- ota at ff_hot_1v7_high: ota_phase missed, 0.1348639 deg (at most 0.12) at ff_hot_1v7_high.
-- ota at ff_hot_1v7_high: ota_rout_high missed, 74.92869 MOhm (at least 100) at ff_hot_1v7_high.
-- ota at tt_cold_low: ota_phase missed, 0.1344569 deg (at most 0.12) at tt_cold_low.
-- ota at tt_hot_high: ota_phase missed, 0.1375664 deg (at most 0.12) at tt_hot_high.
+- osc at ss_cold_low: frequency missed, 63.6438 kHz (at least 37.5, at most 62.5) at ss_cold_low.
+- osc at ff_hot_1v7_high: frequency missed, 36.5478 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
 - follower at ss_hot_high: follower_gain missed, 0.9458029 (at least 0.95) at ss_hot_high.
 - follower at ff_hot_1v7_low: follower_gain missed, 0.9472484 (at least 0.95) at ff_hot_1v7_low.
 - follower at ff_hot_1v7_low: follower_current missed, 10.35354 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
@@ -43,15 +35,15 @@ Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossin
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| freq_khz | 63.61 | 37.889 | 57.12 | 35.974 | 38.136 | 62.275 | 36.966 |
-| phase_error_deg | 0.18612 | 0.073113 | 0.17325 | 0.064318 | 0.07198 | 0.18384 | 0.077774 |
-| thd_pct | 0.38431 | 0.32468 | 0.37504 | 0.30021 | 0.37341 | 0.4203 | 0.34171 |
-| amplitude_mv | 201.54 | 198.69 | 197.82 | 197.83 | 201.07 | 201.15 | 198.34 |
-| settle_ms | 0.19212 | 0.3745 | 0.26682 | 0.64541 | 0.61 | 0.16461 | 0.68302 |
-| idd_ua | 33.127 | 34.317 | 35.407 | 35.343 | 34.352 | 33.752 | 34.94 |
-| quadrature_cycles | 31 | 18 | 27 | 17 | 19 | 30 | 17 |
+| freq_khz | 63.644 | 38.422 | 57.309 | 36.548 | 38.756 | 62.411 | 37.524 |
+| phase_error_deg | 0.23057 | 0.089685 | 0.20755 | 0.069416 | 0.069294 | 0.21911 | 0.087877 |
+| thd_pct | 0.38565 | 0.31412 | 0.37542 | 0.28815 | 0.36075 | 0.42548 | 0.33229 |
+| amplitude_mv | 201.69 | 198.67 | 197.93 | 197.78 | 201.02 | 201.29 | 198.3 |
+| settle_ms | 0.035851 | 0.42232 | 0.31928 | 0.66384 | 0.62747 | 0.22933 | 0.70078 |
+| idd_ua | 33.119 | 34.313 | 35.399 | 35.342 | 34.351 | 33.745 | 34.937 |
+| quadrature_cycles | 31 | 18 | 28 | 17 | 19 | 30 | 18 |
 | row phase_error (at most 1) | met | met | met | met | met | met | met |
-| row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | met | **missed** |
+| row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | met | met |
 | row thd (at most 1) | met | met | met | met | met | met | met |
 | row amplitude (at least 160, at most 240) | met | met | met | met | met | met | met |
 | row settling (at most 1) | met | met | met | met | met | met | met |
@@ -65,19 +57,22 @@ Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossin
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| ota_ioffset_na | 39.442 | 44.437 | 47.673 | 41.566 | 58.101 | 52.234 | 53.943 |
-| ota_gm_us | 3.7174 | 2.7815 | 3.3236 | 2.6363 | 2.7937 | 3.6312 | 2.7103 |
-| ota_phase_deg | 0.14576 | 0.146 | 0.13819 | 0.13486 | 0.11923 | 0.13446 | 0.13757 |
-| ota_rout_mohm | 489.51 | 734.55 | 529.18 | 711.08 | 833.14 | 550.22 | 818.33 |
-| ota_rout_lo_mohm | 577.16 | 882.77 | 625.31 | 834.52 | 867.95 | 610.33 | 908.59 |
-| ota_rout_hi_mohm | 240.38 | 104.47 | 148.75 | 74.929 | 686.34 | 398.5 | 467.17 |
-| ota_thd_pct | 0.88016 | 0.38197 | 0.68241 | 0.31777 | 0.31858 | 0.79327 | 0.34749 |
-| ota_idd_ua | 4.5432 | 4.5663 | 4.5819 | 4.5741 | 4.5768 | 4.5646 | 4.5839 |
+| ota_ioffset_na | 41.041 | 46.493 | 49.227 | 43.826 | 60.532 | 53.845 | 55.963 |
+| ota_gm_us | 3.8733 | 2.911 | 3.4702 | 2.7635 | 2.9296 | 3.7887 | 2.839 |
+| ota_phase_p_deg | 0.15625 | 0.15681 | 0.14552 | 0.14407 | 0.12892 | 0.14367 | 0.14764 |
+| ota_gm_n_us | 3.8746 | 2.9128 | 3.4707 | 2.7643 | 2.9304 | 3.7896 | 2.8404 |
+| ota_phase_deg | 0.090952 | 0.060448 | 0.092054 | 0.063112 | 0.053544 | 0.086117 | 0.060942 |
+| ota_rout_mohm | 408.36 | 637.65 | 462.26 | 637.1 | 731.42 | 465.16 | 718.62 |
+| ota_rout_lo_mohm | 486.78 | 771.91 | 548.69 | 748.22 | 770.01 | 521.55 | 805.34 |
+| ota_rout_hi_mohm | 214.11 | 136.67 | 162.83 | 112.85 | 603.84 | 339.58 | 441.23 |
+| ota_thd_pct | 1.0343 | 0.44539 | 0.79399 | 0.37111 | 0.37436 | 0.93153 | 0.40551 |
+| ota_idd_ua | 4.5454 | 4.569 | 4.584 | 4.5771 | 4.5801 | 4.5669 | 4.5866 |
 | row ota_gm (at least 2.5, at most 3.9) | met | met | met | met | met | met | met |
-| row ota_phase (at most 0.12) | **missed** | **missed** | **missed** | **missed** | met | **missed** | **missed** |
+| row ota_phase (at most 0.12) | met | met | met | met | met | met | met |
 | row ota_rout (at least 100) | met | met | met | met | met | met | met |
 | row ota_rout_low (at least 100) | met | met | met | met | met | met | met |
-| row ota_rout_high (at least 100) | met | met | met | **missed** | met | met | met |
+| row ota_rout_high (at least 100) | met | met | met | met | met | met | met |
+| row ota_rout_high_hot (at least 100) | met | met | met | met | met | met | met |
 | row ota_current (at most 5), set at tt only | met | met | met | met | met | met | met |
 
 ### follower (follower)
@@ -106,7 +101,7 @@ Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossin
 | gm3_idd_ua | 0.096962 | 0.098834 | 0.099329 | 0.099329 | 0.098836 | 0.097932 | 0.099666 |
 | gm3_gout_ns | 7.9281 | 7.6575 | 8.2818 | 8.2818 | 8.1943 | 8.0523 | 7.9258 |
 | gm3_top_us | 0.99784 | 0.82489 | 0.82935 | 0.82935 | 1.0075 | 1.0034 | 0.82842 |
-| gm3_top_r | 2.6149 | 2.9952 | 2.4119 | 3.2215 | 3.7727 | 2.7182 | 3.1094 |
+| gm3_top_r | 2.6247 | 3.0057 | 2.4205 | 3.2327 | 3.7861 | 2.7282 | 3.1203 |
 | row gm3_range_top (at least 2) | met | met | met | met | met | met | met |
 | row gm3_h3 (at most 8) | met | met | met | met | met | met | met |
 | row gm3_gout (at most 20) | met | met | met | met | met | met | met |
@@ -168,19 +163,20 @@ Mismatch rows (ota_gm_match, amplitude_ratio) were not run, because each crossin
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| gm1_us | 3.7174 | 2.7815 | 3.3236 | 2.6363 | 2.7937 | 3.6312 | 2.7103 |
-| gm1_phase_deg | -0.14576 | -0.14587 | -0.13807 | -0.13461 | -0.1191 | -0.13444 | -0.13742 |
-| gm2_us | 3.7172 | 2.7825 | 3.3229 | 2.6363 | 2.7938 | 3.6307 | 2.711 |
-| gm2_phase_deg | -0.074996 | -0.041529 | -0.079959 | -0.046375 | -0.036733 | -0.071912 | -0.04341 |
-| g1_ns | 380.56 | 273.43 | 342.44 | 255.61 | 265.31 | 367.94 | 264.37 |
-| g2_ns | -1.0122 | -1.9859 | -1.3505 | -1.8341 | -1.7367 | -1.177 | -2.0649 |
-| c1_pf | 9.1036 | 11.551 | 9.1061 | 11.548 | 11.542 | 9.1019 | 11.549 |
-| c2_pf | 9.1183 | 11.575 | 9.1243 | 11.577 | 11.572 | 9.1186 | 11.576 |
-| cc_ff | -0.032094 | 0.0022854 | 0.0035738 | 0.0022376 | -0.0025854 | -0.032366 | 0.0021799 |
-| fol1_gain | 0.95084 | 0.9458 | 0.94725 | 0.94725 | 0.95281 | 0.95185 | 0.94681 |
-| fol2_gain | 0.95084 | 0.9458 | 0.94725 | 0.94725 | 0.95281 | 0.95185 | 0.94681 |
-| int2_phase_error_deg | 0.095242 | 0.072819 | 0.10695 | 0.075266 | 0.064103 | 0.095454 | 0.075942 |
-| ratio_db | 0.0071833 | 0.0075585 | 0.0095936 | 0.010956 | 0.011124 | 0.0085123 | 0.0090159 |
-| freq_khz | 64.935 | 38.291 | 58.026 | 36.287 | 38.473 | 63.433 | 37.312 |
+| gm1_us | 3.8735 | 2.9112 | 3.4705 | 2.7639 | 2.9299 | 3.7889 | 2.8393 |
+| gm1_phase_deg | -0.22924 | -0.24043 | -0.2326 | -0.22651 | -0.19428 | -0.21524 | -0.22974 |
+| gm2_us | 3.8726 | 2.9115 | 3.4691 | 2.7631 | 2.9292 | 3.7878 | 2.8391 |
+| gm2_phase_deg | -0.091096 | -0.048329 | -0.091921 | -0.03833 | -0.0195 | -0.081383 | -0.042342 |
+| g1_ns | 380.41 | 272.97 | 342.09 | 255.12 | 264.89 | 367.71 | 263.87 |
+| g2_ns | -1.3102 | -2.6009 | -1.8484 | -2.4695 | -2.3001 | -1.5488 | -2.715 |
+| c1_pf | 9.4678 | 11.915 | 9.4704 | 11.912 | 11.906 | 9.4658 | 11.913 |
+| c2_pf | 9.4528 | 11.917 | 9.4588 | 11.92 | 11.914 | 9.4529 | 11.917 |
+| cc_ff | 4.273 | 4.3386 | 4.4172 | 4.4124 | 4.3035 | 4.2822 | 4.3545 |
+| fol1_gain | 0.95083 | 0.94579 | 0.94723 | 0.94723 | 0.9528 | 0.95184 | 0.9468 |
+| fol2_gain | 0.95083 | 0.94579 | 0.94724 | 0.94724 | 0.9528 | 0.95184 | 0.9468 |
+| int2_phase_error_deg | 0.11637 | 0.088133 | 0.12756 | 0.076114 | 0.054711 | 0.11126 | 0.083892 |
+| ratio_db | -0.0060304 | 0.0002792 | -0.0035355 | 0.0037524 | 0.0038748 | -0.0046528 | 0.0018139 |
+| freq_khz | 65.158 | 38.884 | 58.348 | 36.91 | 39.149 | 63.74 | 37.924 |
 | row integrator_phase (at most 1) | met | met | met | met | met | met | met |
 | row coupling (at most 10) | met | met | met | met | met | met | met |
+| row systematic_ratio (at least -0.05, at most 0.05) | met | met | met | met | met | met | met |
