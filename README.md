@@ -20,43 +20,62 @@ While EN is low, node 2 is held at VREF and gm3 is preset to about 1.5/R, so the
 
 ## Results
 
-All figures below are from the schematic (transistor netlists with junction areas and estimated wire loads, no layout extracted yet). They were made by the CI run (`.ci/run`, which calls `signoff run signoff/napquad.toml`) on 2026-12-25 in a clean clone, and that run ended in SIGNOFF OPEN because the rows in `signoff/pending` are still open. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
+The whole-circuit figures below simulate the drawn core as Magic extracts it (capacitance only), with `peakdet`, `agc` and `bias` as transistor schematics with junction areas and estimated wire loads. signoff's own table labels those runs "on the schematic", because they contain schematic cells. All figures were made by the CI run (`.ci/run`, which calls `signoff run` on `signoff/napquad.toml` and `signoff/napquad_core.toml`) on 2026-12-25 in a clean clone. The first configuration ended in SIGNOFF OPEN because the rows in `signoff/pending` are still open, and the second in SIGNOFF PASS. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| phase_error (deg) | ≤ 1.0, extracted | 0.131 | 0.077 | 0.201 | met on the schematic; the core is not drawn yet |
-| phase_error_stretch (deg) | ≤ 0.3 at tt, extracted | 0.131 | | | met on the schematic (stretch) |
-| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.210 worst | | | met; samples from −0.190 to −0.067, σ 0.030 |
-| frequency (kHz) | 37.5 to 62.5 | 48.73 | 41.25 | 58.13 | met |
-| thd (%) | ≤ 1.0 | 0.307 | 0.283 | 0.356 | met |
-| amplitude (mV) | 160 to 240 | 199.8 | 201.0 | 197.9 | met |
-| settling (ms) | ≤ 1.0 | 0.456 | 0.441 | 0.401 | met |
-| supply_current (µA) | ≤ 60 at tt | 34.4 | | | met |
-| function_tt (cycles) | ≥ 15 at tt | 24 | | | met |
-| function (cycles) | ≥ 15 | 24 | 20 | 28 | met |
-| agc_stability (%) | ≤ 10 | 0.064 | 0.109 | 0.028 | met |
+| phase_error (deg) | ≤ 1.0, extracted | 0.136 | 0.074 | 0.222 | met, extracted core |
+| phase_error_stretch (deg) | ≤ 0.3 at tt, extracted | 0.136 | | | met, extracted core (stretch) |
+| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.131 worst | | | met, extracted core |
+| frequency (kHz) | 37.5 to 62.5 | 48.15 | 40.72 | 57.39 | met, extracted core |
+| thd (%) | ≤ 1.0 | 0.361 | 0.293 | 0.453 | met, extracted core |
+| amplitude (mV) | 160 to 240 | 200.0 | 201.2 | 198.2 | met, extracted core |
+| settling (ms) | ≤ 1.0 | 0.443 | 0.423 | 0.425 | met, extracted core |
+| supply_current (µA) | ≤ 60 at tt | 34.2 | | | met, extracted core |
+| function_tt (cycles) | ≥ 15 at tt | 23 | | | met, extracted core |
+| function (cycles) | ≥ 15 | 23 | 20 | 28 | met, extracted core |
+| agc_stability (%) | ≤ 10 | 0.024 | 0.109 | 0.057 | met, extracted core |
 | model_agreement (%) | ≤ 3 | | | | open, the model is not built yet |
 
-The block rows are the design's own budgets, on short benches of one block each.
+The same run's 30 mismatch samples at tt (`ratio` bench, fixed seeds) give the spreads below. Every sample meets the phase error and the amplitude rows of the project's own configuration.
+
+| Figure | Least | Greatest | Mean | σ |
+|---|---|---|---|---|
+| Amplitude ratio (dB) | −0.085 | 0.026 | −0.037 | 0.032 |
+| Phase error (deg) | 0.096 | 0.189 | 0.138 | 0.027 |
+| Amplitude (mV) | 186.5 | 216.3 | 200.8 | 6.9 |
+| Frequency (kHz) | 47.38 | 49.02 | 48.12 | 0.37 |
+
+The core alone (`signoff/napquad_core.toml`, kind analog) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and holds the rows below on the extracted netlist. Its bench holds both nodes at VCM and measures the admittances at 50 kHz.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ota_gm (µS) | 2.5 to 3.9 | 3.13 | 2.95 | 3.33 | met |
-| ota_phase (deg) | ≤ 0.12 | 0.139 | 0.140 | 0.141 | open |
-| ota_rout (MOhm), Z at VCM | ≥ 100 | 705 | 743 | 647 | met |
-| ota_rout_low (MOhm), Z at VCM − 0.25 V | ≥ 100 | 777 | 847 | 701 | met |
-| ota_rout_high (MOhm), Z at VCM + 0.25 V | ≥ 100 | 478 | 262 | 510 | met |
-| ota_current (µA) | ≤ 5 at tt | 4.62 | | | met |
-| ota_gm_match (σ/mean, 30 samples) | ≤ 0.0071 | 0.0035 | | | met |
+| integrator_phase (deg) | ≤ 1.0 | 0.096 | 0.064 | 0.133 | met, extracted |
+| coupling, N1 to N2 (fF) | ≤ 10 | 4.31 | 4.27 | 4.38 | met, extracted |
+| systematic_ratio (dB) | ±0.05 | −0.001 | 0.001 | −0.004 | met, extracted |
+| core area (µm²) | ≤ 100,000 | 86,089 | | | met |
+
+The block rows are the design's own budgets, on short benches of one block each, with the blocks as schematics.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ota_gm (µS) | 2.5 to 3.9 | 3.27 | 3.09 | 3.47 | met |
+| ota_phase (deg), from N as OTA2 is driven | ≤ 0.12 | 0.071 | 0.052 | 0.091 | met |
+| ota_rout (MOhm), Z at VCM | ≥ 100 | 596 | 625 | 554 | met |
+| ota_rout_low (MOhm), Z at VCM − 0.25 V | ≥ 100 | 666 | 724 | 607 | met |
+| ota_rout_high (MOhm), Z at VCM + 0.25 V | ≥ 100 | 414 | 267 | 438 | met |
+| ota_rout_high_hot (MOhm), the same at 1.7 V and 70 °C | ≥ 100 | 152 | 137 | 163 | met |
+| ota_current (µA) | ≤ 5 at tt | 4.57 | | | met |
+| ota_gm_match (σ/mean, 30 samples) | ≤ 0.0071 | 0.0042 | | | met |
 | follower_gain | ≥ 0.95 | 0.950 | 0.951 | 0.948 | open |
-| follower_hd2 (%) | ≤ 0.3 | 0.198 | 0.201 | 0.200 | met |
+| follower_hd2 (%) | ≤ 0.3 | 0.199 | 0.201 | 0.200 | met |
 | follower_current (µA) | ≤ 10 at tt | 9.81 | | | met |
-| gm3_range_top (gm3·R) | ≥ 2 | 2.99 | 3.49 | 2.42 | met |
+| gm3_range_top (gm3·R) | ≥ 2 | 3.00 | 3.51 | 2.43 | met |
 | gm3_h3 (%) | ≤ 8 | 3.39 | 3.91 | 2.71 | met |
 | gm3_gout (nS) | ≤ 20 | 7.84 | 7.93 | 8.26 | met |
 | detector_error (mV) | ±10 | −0.05 | 0.54 | −0.84 | met |
 | detector_current (µA) | ≤ 4 at tt | 1.37 | | | met |
-| reenable (ms) | ≤ 1.0 | 0.457 | 0.489 | 0.418 | met |
+| reenable (ms), extracted core | ≤ 1.0 | 0.484 | 0.179 | 0.425 | met |
 | agc_preset (nA) | 120 to 180 | 153 | 149 | 158 | met |
 | agc_top (nA) | ≥ 300 | 350 | 347 | 348 | met |
 | agc_bottom (nA) | ≤ 50 | 15.5 | 12.0 | 18.9 | met |
@@ -68,7 +87,37 @@ The block rows are the design's own budgets, on short benches of one block each.
 | bias_off (nA) | ≤ 1 | 0.002 | 0.002 | 0.034 | met |
 | bias_start (µs) | ≤ 10 | 1.73 | 1.70 | 1.83 | met |
 
-What is still open, with its figure and reason, is listed in `signoff/pending`, and CI prints that list at the end of every run. The quadrature phase error and its stretch row are specified on the extracted core, so their schematic figures do not close them.
+Two faults are planted in copies of the project, and both are caught. In `bias` the pull-up of the cascode gate is driven from the inverted enable, which fails bias_output_low. In the core layout one letter of the capacitor array's common-centroid pattern is mistyped, so a unit of C2 lands on node 1, which fails LVS.
+
+What is still open, with its figure and reason, is listed in `signoff/pending`, and CI prints that list at the end of every run.
+
+### Standard library
+
+`make stdlib` runs the whole circuit at tt through the kit's standard ngspice library, with the core as its schematic. The same CI run printed the figures below. The kit's standard library gives each `res_high_po_0p35` segment about 3.6 kΩ more than the sign-off library does (33.3 kΩ against 29.7 kΩ for a 29.6 µm segment at tt), so each OTA's Rs is about 12 % higher and the frequency lower.
+
+| Figure | Standard library, schematic | Sign-off library, extracted core |
+|---|---|---|
+| Frequency (kHz) | 45.58 | 48.15 |
+| Phase error (deg) | 0.067 | 0.136 |
+| THD (%) | 0.378 | 0.361 |
+| Amplitude (mV) | 211.8 | 200.0 |
+| Settling (ms) | 0.489 | 0.443 |
+| Supply current (µA) | 34.2 | 34.2 |
+| Quadrature cycles | 21 | 23 |
+
+### Crossings
+
+`make crossings` (outside CI) ran every block's shortest bench, the core's admittance bench and `osc` once at each of seven crossings of process, supply, temperature and passives on 2026-12-25. Every figure is in the generated crossing runs document (`doc/crossings.md`). The frequency misses the window at two of them, as the plan expected, because the passives and the temperature move Gm/C the same way there and no gm·Rs/2 closes the spread. The later trim is the answer.
+
+| Crossing | Frequency (kHz) | Phase error (deg) | Amplitude (mV) | Other misses |
+|---|---|---|---|---|
+| ss, 1.7 V, 0 °C, low passives | 63.64 (missed) | 0.231 | 201.7 | |
+| ss, 1.7 V, 70 °C, high passives | 38.42 | 0.090 | 198.7 | follower_gain 0.9458 |
+| ff, 1.7 V, 70 °C, low passives | 57.31 | 0.208 | 197.9 | follower_gain 0.9472 |
+| ff, 1.7 V, 70 °C, high passives | 36.55 (missed) | 0.069 | 197.8 | follower_gain 0.9472 |
+| ff, 1.9 V, 0 °C, high passives | 38.76 | 0.069 | 201.0 | |
+| tt, 1.8 V, 0 °C, low passives | 62.41 | 0.219 | 201.3 | |
+| tt, 1.8 V, 70 °C, high passives | 37.52 | 0.088 | 198.3 | follower_gain 0.9468 |
 
 ## Pins
 
@@ -81,41 +130,52 @@ What is still open, with its figure and reason, is listed in `signoff/pending`, 
 | VREF | input | 1.2 V through 10 kOhm; the amplitude target is VREF − VCM |
 | VO1, VO2 | output | each loaded with 10 pF and 100 kOhm to VSS; VO2 leads VO1 by 90° |
 
+## Layout of the core
+
+The core (both VDBAs, gm3, C1, C2, R, the park switch and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid 4 × 4 array with a ring of dummies on VSS, at 20 % top-plate coverage, and node 1 and node 2 are collected in alternate gaps between the rows and leave on opposite sides. The two OTAs' Rs and RPB segments are interleaved in one resistor bank with dummy ends, and both input pairs sit ABBA in isolated p-wells in one deep n-well. The followers are multi-finger in their own isolated p-wells beside their nodes. R is sixteen 202 µm units with its tap after the twelfth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
+
+![Core layout](doc/core-layout.png)
+
+The PNG is made by `layout/plot.py` from the GDS that `signoff extract signoff/napquad_core.toml core` writes.
+
 ## Getting started
 
-The project needs ngspice, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. `signoff` is not installed by this repository and must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. `make tools` installs what Debian's packages serve (ngspice, Netgen, KLayout, Python's packages). Magic and `signoff` are not served there and must be on PATH. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 make osc        # installs what is missing, runs the oscillator at tt and prints its figures
-make test       # installs what is missing, runs the measurement tests, then signoff run
+make layout     # draws the core into build/layout/
+make test       # installs what is missing, runs the measurement tests, draws the core, then signoff run on every configuration
 make stdlib     # runs the oscillator at tt through the kit's standard ngspice library
 make crossings  # runs the block benches and the oscillator at the seven crossings
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. One `osc` run takes about 35 s on one core. The whole CI run (`.ci/run`: the tests and `signoff run`) took 1 min 58 s of wall time on 8 cores on 2026-12-25, before `make stdlib` was added to it.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so run `make layout` first. One `osc` run took 35 s on one core on 2026-12-25. The whole CI run (`.ci/run`: the tests, the layout, `signoff run` on both configurations and `make stdlib`) took CI_TIME of wall time on 8 cores on 2026-12-25.
 
-Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It takes about 65 s on one core.
+Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 88 s on one core on 2026-12-25.
 
-The crossings are corners that pair the passives against temperature, supply and process, which the three sign-off corners do not cover. They are defined in `crossings/`, outside `signoff/`, so CI does not run them. `make crossings` runs the shortest bench of each block, the core admittance bench and `osc` once at each of them, four runs at once, and rewrites the generated crossing runs document (`doc/crossings.md`) with every figure and row verdict that `signoff sim` printed. It takes about 2 min.
+The crossings are corners that pair the passives against temperature, supply and process, which the three sign-off corners do not cover. They are defined in `crossings/`, outside `signoff/`, so CI does not run them. `make crossings` runs the shortest bench of each block, the core admittance bench and `osc` once at each of them, four runs at once, and rewrites the generated crossing runs document (`doc/crossings.md`) with every figure and row verdict that `signoff sim` printed. It took 2.3 min on 2026-12-25.
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
 | `cells/` | one SPICE subcircuit per block: `ota_deg`, `follower`, `vdba`, `negres`, `core`, `peakdet`, `agc`, `bias`, `napquad` |
+| `layout/` | the core's Magic Tcl script and the script that plots it |
 | `benches/` | ngspice decks, one per bench, and `harness.spice` with the pin conditions above |
 | `napquad_meas/` | the Python measurements run after each whole-circuit deck |
-| `tests/` | pytest tests of the measurements on synthetic signals |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements on synthetic signals, and the planted faults (`tests/faults/`) |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the seven crossing corners and the two configurations that add them to the sign-off ones |
 | `scripts/` | the tool installer, the standard-library run and the crossing runs generator |
 | `doc/design_review.rst` | the review table of the plan and its results in this build |
 | `doc/datasheet.md` | operation and the error budget of phase and amplitude ratio |
 | `doc/crossings.md` | the crossing runs, generated by `make crossings` |
+| `doc/core-layout.png` | the core layout, generated by `layout/plot.py` |
 | `doc/failures/` | a short note for each design failure met on the way |
 
 ## Later work
 
-The core layout (common-centroid pairs, mirrors and capacitor array, drawn in Magic from the kit's device generators) and its extracted resimulation, the Verilog-A model with its parameter benches, and the planted faults are not built yet.
+The Verilog-A model with its command bench, the long spectra and AGC sweeps that run on it, and the second planted circuit fault (one that moves a figure of the model) are not built yet.
 
-The 10 to 100 kHz frequency trim is planned after those. A degenerated pair cannot be tuned over that range by its bias current. With x = gm·Rs/2 the transconductance goes as x/(1 + x)/Rs, so at x = 3 an unlimited tail raises it only 1.33 times, and reaching 10 kHz takes about 17 times less bias, which leaves gm3 too little tail to hold 200 mV on 10 pF. The trim must therefore be a current-gain stage after the degenerated pair, with its ratio set by a trim bias current, and its range, headroom and distortion must be checked at 10 kHz and at 100 kHz before the core is drawn, because the drawn core would otherwise have to be redrawn for it.
+The 10 to 100 kHz frequency trim is planned after those. A degenerated pair cannot be tuned over that range by its bias current. With x = gm·Rs/2 the transconductance goes as x/(1 + x)/Rs, so at x = 3 an unlimited tail raises it only 1.33 times, and reaching 10 kHz takes about 17 times less bias, which leaves gm3 too little tail to hold 200 mV on 10 pF. The trim will therefore be a current-steering stage at each OTA's fold node, whose split is set by a trim current, so that no mirror enters the signal path. The steering pair moves Gm by about 1.5 % per mV of its offset, so it is sized from the ratio budget first (about 400 µm² a device), and its fold-node pole is checked at 10, 50 and 100 kHz before the core is redrawn with it. The same trim will bring the two crossings that miss the frequency window back inside it.
