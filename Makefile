@@ -21,10 +21,10 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota CORNER=ss_cold
-osc: tools
+osc: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole circuit at tt through the kit's standard ngspice library; CI runs it after signoff
