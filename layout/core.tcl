@@ -115,24 +115,20 @@ proc tracks {} {
         lassign $::span($key) lo hi
         lappend all [list $::track($key) $lo $hi $key]
     }
-    set all [lsort -real -index 0 $all]
+    clash $all 1.0 tracks
+    clash $::spines 0.5 spines
+}
+
+# parallel wires under 0.75 um apart must not overlap along their length
+proc clash {wires clearance kind} {
+    set all [lsort -real -index 0 $wires]
     set n [llength $all]
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $all $i] y0 lo0 hi0 key0
+        lassign [lindex $all $i] at0 lo0 hi0 name0
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $all $j] y1 lo1 hi1 key1
-            if {$y1 - $y0 > 0.75} break
-            if {$lo1 < $hi0 + 1.0 && $lo0 < $hi1 + 1.0} { error "tracks $key0 and $key1 collide" }
-        }
-    }
-    set all [lsort -real -index 0 $::spines]
-    set n [llength $all]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $all $i] x0 lo0 hi0 net0
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $all $j] x1 lo1 hi1 net1
-            if {$x1 - $x0 > 0.75} break
-            if {$lo1 < $hi0 + 0.5 && $lo0 < $hi1 + 0.5} { error "spines $net0 and $net1 collide at $x0" }
+            lassign [lindex $all $j] at1 lo1 hi1 name1
+            if {$at1 - $at0 > 0.75} break
+            if {$lo1 < $hi0 + $clearance && $lo0 < $hi1 + $clearance} { error "$kind $name0 and $name1 collide at $at0" }
         }
     }
 }

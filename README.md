@@ -150,7 +150,7 @@ make stdlib     # runs the oscillator at tt through the kit's standard ngspice l
 make crossings  # runs the block benches and the oscillator at the seven crossings
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 35 s on one core on 2026-12-25. The whole CI run (`.ci/run`: the tests, the layout, `signoff run` on both configurations and `make stdlib`) took 4 min 55 s of wall time on 8 cores on 2026-12-25.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, `signoff run` on both configurations and `make stdlib`) took 4 min 55 s of wall time on 8 cores on 2026-12-25.
 
 Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 88 s on one core on 2026-12-25.
 
