@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim stdlib crossings layout clean
+.PHONY: test tools unit signoff osc sim stdlib crossings layout model clean
 
 test: tools unit signoff
 
@@ -17,14 +17,14 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a failure in one still runs the others
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ota CORNER=ss_cold
-osc: layout
+osc: layout model
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
-sim: layout
+sim: layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole circuit at tt through the kit's standard ngspice library; CI runs it after signoff
@@ -39,6 +39,13 @@ crossings: tools
 layout: tools
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
+
+# the Verilog-A model, compiled by OpenVAF for ngspice's OSDI
+model: build/model/napquad.osdi
+
+build/model/napquad.osdi: model/napquad.va
+	mkdir -p build/model
+	openvaf model/napquad.va -o $@
 
 clean:
 	rm -rf build

@@ -1,10 +1,8 @@
 napquad core admittances at 50 kHz, both nodes held
 .include cells/vdba.spice
 .include cells/core.spice
-.param boff=250n
 
 VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
 VEN en_src 0 {vdd}
 REN en_src en 1k
 VREF vref 0 {vref}
@@ -12,12 +10,9 @@ VCMS vcm_drive 0 {vcm}
 RCM vcm_drive vcm 1k
 CCM vcm 0 100p
 
-* bias as the bias block delivers it; ITAIL off, so G1 is R and the parasitics alone
-IBO1 vddb bo1 250n
-IBF1 vddb bf1 250n
-IBO2 vddb bo2 {boff}
-IBF2 vddb bf2 250n
-IITAIL vddb itail 0
+* bias: bench sources here; the model bench puts the bias block in their place
+.param boff=250n itail=0
+.include benches/core_bias.spice
 
 * both nodes held at VCM; i(vn1) and i(vn2) flow from the node into the source
 VN1 n1 0 dc {vcm} ac 1
@@ -31,7 +26,12 @@ RL2 w2 0 100k
 .control
 set num_threads=1
 let w = 2*pi*50k
-save i(vn1) i(vn2) v(w1) v(w2)
+save i(vn1) i(vn2) v(w1) v(w2) v(n1) v(n2)
+
+* follower DC shifts, both nodes at VCM
+op
+let vsh1_mv = (v(w1) - v(n1))*1e3
+let vsh2_mv = (v(w2) - v(n2))*1e3
 
 * node 1 driven: OTA2, node 1 and follower 1
 ac lin 1 50k 50k
@@ -61,11 +61,25 @@ let int2_phase_error_deg = abs(lead - 90)
 let ratio_db = 10*log10(gm1_us*c2_pf/(ac1.gm2_us*ac1.c1_pf)) + 20*log10(ac1.fol1_gain/fol2_gain)
 let freq_khz = sqrt(gm1_us*ac1.gm2_us/(ac1.c1_pf*c2_pf))/(2*pi)*1e3
 
-* coupling from node 1 to node 2 with OTA2's bias off
-alterparam boff=0
-reset
+* gm3 against ITAIL, node 1 driven: gm3 = G1 with ITAIL off less G1 with it on
 alter @vn1[acmag] = 1
 alter @vn2[acmag] = 0
+alterparam itail=100n
+reset
+ac lin 1 50k 50k
+let gm3_us = (ac1.g1_ns*1e-9 + real(i(vn1)))*1e6
+alterparam itail=200n
+reset
+ac lin 1 50k 50k
+let gm3_200_us = (ac1.g1_ns*1e-9 + real(i(vn1)))*1e6
+* the pair's tanh scale, seen through R's tap at a quarter of v1: gm3 = ITAIL/4/vk
+let vk_mv = 100n/4/(ac3.gm3_us*1e-6)*1e3
+let gm3_linearity = gm3_200_us/(2*ac3.gm3_us)
+
+* coupling from node 1 to node 2 with OTA2's bias off and ITAIL off
+alterparam boff=0
+alterparam itail=0
+reset
 ac lin 1 50k 50k
 let cc_ff = imag(i(vn2))/w*1e15
 
@@ -76,7 +90,49 @@ end
 foreach name gm1_us gm1_phase_deg g2_ns c2_pf fol2_gain int2_phase_error_deg ratio_db freq_khz
   let $name = ac2.$name
 end
+foreach name vsh1_mv vsh2_mv
+  let $name = op1.$name
+end
+let gm3_us = ac3.gm3_us
+let vk_mv = ac4.vk_mv
+let gm3_linearity = ac4.gm3_linearity
 print gm1_us gm1_phase_deg gm2_us gm2_phase_deg g1_ns g2_ns c1_pf c2_pf cc_ff
-print fol1_gain fol2_gain int2_phase_error_deg ratio_db freq_khz
+print fol1_gain fol2_gain vsh1_mv vsh2_mv gm3_us vk_mv gm3_linearity
+print int2_phase_error_deg ratio_db freq_khz
+
+* OTA transfer: each OTA's current at +-200 mV on its input node, the other node held at VCM,
+* as the chord's shortfall against the small-signal Gm
+alterparam boff=250n
+reset
+let gm1 = gm1_us*1e-6
+let gm2 = gm2_us*1e-6
+let vc = op1.v(n1)
+let vhi = vc + 0.2
+let vlo = vc - 0.2
+set gm1 = $&gm1
+set gm2 = $&gm2
+set vc = $&vc
+set vhi = $&vhi
+set vlo = $&vlo
+alter vn2 dc = $vhi
+op
+let i = i(vn1)
+set ota1_hi = $&i
+alter vn2 dc = $vlo
+op
+let i = i(vn1)
+set ota1_lo = $&i
+alter vn2 dc = $vc
+alter vn1 dc = $vhi
+op
+let i = -i(vn2)
+set ota2_hi = $&i
+alter vn1 dc = $vlo
+op
+let i = -i(vn2)
+set ota2_lo = $&i
+let ota1_compression_pct = 100*(1 - ($ota1_hi - $ota1_lo)/0.4/$gm1)
+let ota2_compression_pct = 100*(1 - ($ota2_hi - $ota2_lo)/0.4/$gm2)
+print ota1_compression_pct ota2_compression_pct
 .endc
 .end

@@ -1,0 +1,87 @@
+// napquad behavioural model
+//
+// Two Gm-C integrators in a loop, with node voltages v1 and v2 taken about VCM:
+//   node 1:  C1 dv1/dt = i1(v2) - G1 v1 + i3(v1)
+//   node 2:  C2 dv2/dt = -i2(v1) - G2 v2
+// which is the loop equation (s C1 + G1 - gm3)(s C2 + G2) + Gm1 Gm2 = 0 with gm3 = di3/dv1 at v1 = 0.
+// Each OTA is i = isat tanh(Gm v / isat): Gm for small signals, and isat from the shortfall of its
+// chord over +-200 mV, which lowers the loop's Gm by about 1 % at the regulated amplitude.
+// gm3 is the cross-coupled pair on R's tap: i3 = ITAIL tanh(ktap v1 / vk), so gm3 = ITAIL ktap / vk.
+// The followers copy v1 and v2 to VO1 and VO2 with their gains and DC shifts.
+// The amplitude loop is a continuous peak follower on VO1's swing and an integrating OTA with its
+// zero driven from the detector alone, steering ITAIL between 0 and itop. OpenVAF is continuous-time
+// only, so nothing here uses cross, timer, transition, idtmod or absdelay.
+// EN is read as a level: low parks node 2 at VREF - VCM, resets the detector and presets ITAIL.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
+    inout VDD, VSS, EN, VCM, VREF, VO1, VO2;
+    electrical VDD, VSS, EN, VCM, VREF, VO1, VO2;
+    electrical n1, n2, det, g;
+
+    // integrators, measured on the core at the corner
+    parameter real gm1 = 3.27e-6 from (0:inf);      // OTA1, node 2 to node 1 (S)
+    parameter real gm2 = 3.27e-6 from (0:inf);      // OTA2, node 1 to node 2 (S)
+    parameter real c1 = 10.65e-12 from (0:inf);     // node 1 to ground (F)
+    parameter real c2 = 10.65e-12 from (0:inf);     // node 2 to ground (F)
+    parameter real g1 = 308e-9 from [0:inf);        // node 1: R and the parasitics, gm3 off (S)
+    parameter real g2 = 0 from (-inf:inf);          // node 2, net (S)
+    parameter real isat1 = 3.3e-6 from (0:inf);     // OTA1's tanh scale (A)
+    parameter real isat2 = 3.3e-6 from (0:inf);     // OTA2's tanh scale (A)
+    // negative conductance
+    parameter real ktap = 0.25 from (0:1];          // tap of R from VCM, so the pair sees ktap v1
+    parameter real vk = 0.077 from (0:inf);         // tanh scale of the pair, ITAIL ktap / gm3 (V)
+    // followers
+    parameter real fol1 = 0.95 from (0:inf);
+    parameter real fol2 = 0.95 from (0:inf);
+    parameter real vsh1 = 0.0 from (-inf:inf);      // DC of VO1 less VCM (V)
+    parameter real vsh2 = 0.0 from (-inf:inf);
+    // amplitude loop, the design values of the detector and the AGC
+    parameter real gdet = 10e-6 from (0:inf);       // charging conductance of the peak follower (S)
+    parameter real vsoft = 2e-3 from (0:inf);       // knee of the rectifier (V)
+    parameter real chold = 2e-12 from (0:inf);      // hold capacitor (F)
+    parameter real idroop = 0.6e-9 from [0:inf);    // droop sink (A)
+    parameter real gma = 70e-9 from (0:inf);        // integrating OTA (S)
+    parameter real ci = 3.5e-12 from (0:inf);       // integrating capacitor (F)
+    parameter real cz = 20e-12 from [0:inf);        // zero capacitor, from the detector output (F)
+    parameter real itop = 350e-9 from (0:inf);      // full steering current (A)
+    parameter real gsteer = 0.6e-6 from (0:inf);    // steering pair, degenerated (S)
+    parameter real ipre = 150e-9 from (0:inf);      // preset held while EN is low (A)
+    // enable
+    parameter real ven = 0.9 from (0:inf);          // EN threshold (V)
+    parameter real gpark = 1e-6 from (0:inf);       // park switch and resets while EN is low (S)
+
+    real on, itail, vs, vpre, drive, vamp;
+
+    analog begin
+        on = 0.5 * (1 + tanh((V(EN, VSS) - ven) / 0.02));
+        vamp = V(VREF, VCM);
+
+        // steering pair: ITAIL = itop (1 - tanh(vg / vs)) / 2, slope gsteer at mid-range
+        vs = itop / (2 * gsteer);
+        vpre = vs * atanh(1 - 2 * ipre / itop);
+        itail = 0.5 * itop * (1 - tanh(V(g) / vs));
+
+        // node 1: C1, G1, OTA1 and gm3
+        I(n1) <+ c1 * ddt(V(n1)) + g1 * V(n1) - on * isat1 * tanh(gm1 * V(n2) / isat1)
+                 - on * itail * tanh(ktap * V(n1) / vk);
+        // node 2: C2, G2, OTA2 and the park switch
+        I(n2) <+ c2 * ddt(V(n2)) + g2 * V(n2) + on * isat2 * tanh(gm2 * V(n1) / isat2)
+                 + (1 - on) * gpark * (V(n2) - vamp);
+
+        // peak follower on VO1's swing, with its droop; reset while EN is low
+        drive = fol1 * V(n1) - V(det);
+        I(det) <+ chold * ddt(V(det)) - gdet * vsoft * ln(1 + limexp(drive / vsoft))
+                  + idroop * tanh(V(det) / vsoft) + (1 - on) * gpark * V(det);
+
+        // integrating OTA on the error, zero from the detector output alone; preset while EN is low
+        I(g) <+ (ci + cz) * ddt(V(g)) - cz * ddt(V(det)) - on * gma * (V(det) - vamp)
+                + (1 - on) * gpark * (V(g) - vpre);
+
+        // followers
+        V(VO1, VSS) <+ V(VCM, VSS) + vsh1 + fol1 * V(n1);
+        V(VO2, VSS) <+ V(VCM, VSS) + vsh2 + fol2 * V(n2);
+    end
+endmodule
