@@ -12,6 +12,8 @@
 // zero driven from the detector alone, steering ITAIL between 0 and itop. OpenVAF is continuous-time
 // only, so nothing here uses cross, timer, transition, idtmod or absdelay.
 // EN is read as a level: low parks node 2 at VREF - VCM, resets the detector and presets ITAIL.
+// The AGC's release timer is an RC ramp from EN, so the preset and the zero's input let go about
+// 40 us after EN rises, as the AGC cell's timer does.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -19,7 +21,7 @@
 module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
     inout VDD, VSS, EN, VCM, VREF, VO1, VO2;
     electrical VDD, VSS, EN, VCM, VREF, VO1, VO2;
-    electrical n1, n2, det, g;
+    electrical n1, n2, det, g, ramp;
 
     // integrators, measured on the core at the corner
     parameter real gm1 = 3.27e-6 from (0:inf);      // OTA1, node 2 to node 1 (S)
@@ -44,16 +46,18 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
     parameter real chold = 2e-12 from (0:inf);      // hold capacitor (F)
     parameter real idroop = 0.6e-9 from [0:inf);    // droop sink (A)
     parameter real gma = 70e-9 from (0:inf);        // integrating OTA (S)
+    parameter real iagc = 5e-9 from (0:inf);        // its tail, the most it can deliver (A)
     parameter real ci = 3.5e-12 from (0:inf);       // integrating capacitor (F)
     parameter real cz = 20e-12 from [0:inf);        // zero capacitor, from the detector output (F)
     parameter real itop = 350e-9 from (0:inf);      // full steering current (A)
-    parameter real gsteer = 0.6e-6 from (0:inf);    // steering pair, degenerated (S)
+    parameter real gsteer = 0.8e-6 from (0:inf);    // steering pair, 1/(Rs + 1/gm + 1/gm) (S)
     parameter real ipre = 150e-9 from (0:inf);      // preset held while EN is low (A)
     // enable
     parameter real ven = 0.9 from (0:inf);          // EN threshold (V)
     parameter real gpark = 1e-6 from (0:inf);       // park switch and resets while EN is low (S)
+    parameter real trelease = 40e-6 from (0:inf);   // AGC release after EN (s)
 
-    real on, itail, vs, vpre, drive, vamp;
+    real on, freed, itail, vs, vpre, drive, vamp, zero_in;
 
     analog begin
         on = 0.5 * (1 + tanh((V(EN, VSS) - ven) / 0.02));
@@ -76,9 +80,16 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
         I(det) <+ chold * ddt(V(det)) - gdet * vsoft * ln(1 + limexp(drive / vsoft))
                   + idroop * tanh(V(det) / vsoft) + (1 - on) * gpark * V(det);
 
-        // integrating OTA on the error, zero from the detector output alone; preset while EN is low
-        I(g) <+ (ci + cz) * ddt(V(g)) - cz * ddt(V(det)) - on * gma * (V(det) - vamp)
-                + (1 - on) * gpark * (V(g) - vpre);
+        // release timer: V(ramp) crosses one half at trelease
+        I(ramp) <+ trelease / ln(2) * 1e-9 * ddt(V(ramp)) + 1e-9 * (V(ramp) - on);
+        freed = 0.5 * (1 + tanh((V(ramp) - 0.5) / 0.02));
+
+        // integrating OTA on the error, zero from the detector output alone; preset until release,
+        // with the zero fed from the target until then, so that the release gives no kick
+        zero_in = freed * V(det) + (1 - freed) * vamp;
+        I(g) <+ (ci + cz) * ddt(V(g)) - cz * ddt(zero_in)
+                - freed * iagc * tanh(gma * (V(det) - vamp) / iagc)
+                + (1 - freed) * gpark * (V(g) - vpre);
 
         // followers
         V(VO1, VSS) <+ V(VCM, VSS) + vsh1 + fol1 * V(n1);

@@ -165,7 +165,8 @@ def main():
     out["gm_balance_pct"] = 100 * (core["gm2_us"] / core["gm1_us"] - 1)
     for name in ["freq_khz", "phase_error_deg", "amplitude_mv", "thd_pct", "settle_ms", "ratio_db"]:
         out[f"model_{name}"] = model[name]
-    out["freq_khz"] = transistors["freq_khz"]
+    for name in ["freq_khz", "amplitude_mv", "settle_ms"]:
+        out[name] = transistors[name]
     out["freq_error_pct"] = 100 * abs(model["freq_khz"] - transistors["freq_khz"]) / transistors["freq_khz"]
     for name, value in out.items():
         print(f"{name} = {value:.6g}")

@@ -217,3 +217,33 @@ def test_edge_time_needs_an_edge():
     time = time_axis(stop=50e-6)
     with pytest.raises(MeasurementError):
         edge_time(time, np.full_like(time, 1.8))
+
+
+# model bench
+
+def test_tanh_scale_reproduces_the_chord():
+    from napquad_meas.model import tanh_scale
+
+    gm = 3.27e-6
+    isat = tanh_scale(gm, 1.3)
+    chord = isat * np.tanh(gm * 0.2 / isat) / 0.2
+    assert chord / gm == pytest.approx(0.987, abs=1e-6)
+
+
+def test_tanh_scale_refuses_an_expanding_chord():
+    from napquad_meas.model import BenchError, tanh_scale
+
+    with pytest.raises(BenchError):
+        tanh_scale(3.27e-6, -0.5)
+
+
+def test_compose_replaces_the_cells_that_the_netlist_defines(tmp_path):
+    from napquad_meas.model import ROOT, compose
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core A B\n.ends core\n")
+    text = compose(ROOT / "benches/osc.sp", "header.spice", netlist, drop_cells={"core"})
+    includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
+    assert includes[:2] == ["header.spice", str(netlist)]
+    assert not any(path.endswith("cells/core.spice") for path in includes)
+    assert any(path.endswith("cells/napquad.spice") for path in includes)
