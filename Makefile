@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim stdlib crossings layout model clean
+.PHONY: test tools unit signoff osc sim stdlib crossings plots layout model clean
 
 test: tools unit signoff
 
@@ -34,6 +34,11 @@ stdlib: tools
 # block benches and osc at the crossings, outside CI; rewrites doc/crossings.md
 crossings: tools
 	$(PYTHON) scripts/crossings.py
+
+# datasheet plots from their own osc runs at the sign-off corners; rewrites doc/plots/
+plots: layout model
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -r requirements-plots.txt
+	$(PYTHON) scripts/plots.py
 
 # core layout from the kit's device generators; magic writes beside its working folder
 layout: tools
