@@ -164,7 +164,7 @@ The crossings are corners that pair the passives against temperature, supply and
 | `layout/` | the core's Magic Tcl script and the script that plots it |
 | `benches/` | ngspice decks, one per bench, and `harness.spice` with the pin conditions above |
 | `napquad_meas/` | the Python measurements run after each whole-circuit deck |
-| `tests/` | pytest tests of the measurements on synthetic signals, and the planted faults (`tests/faults/`) |
+| `tests/` | pytest tests of the measurements on synthetic signals, and the planted faults as patches (`tests/cases/`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the seven crossing corners and the two configurations that add them to the sign-off ones |
 | `scripts/` | the tool installer, the standard-library run and the crossing runs generator |
