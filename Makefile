@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim stdlib crossings plots layout model clean
+.PHONY: test tools unit signoff osc sim stdlib crossings plots datasheet layout model clean
 
 test: tools unit signoff
 
@@ -39,6 +39,10 @@ crossings: tools
 plots: layout model
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -r requirements-plots.txt
 	$(PYTHON) scripts/plots.py
+
+# characteristics table of doc/datasheet.md from the last signoff run of every configuration
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # core layout from the kit's device generators; magic writes beside its working folder
 layout: tools

@@ -18,7 +18,7 @@ END = "<!-- characteristics: end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # benches that instantiate the core, which every configuration simulates as extracted
-WHOLE_CIRCUIT = {"osc", "ratio", "agc", "reenable", "standby", "agc_loop"}
+WHOLE_CIRCUIT = {"osc", "ratio", "agc", "reenable", "standby"}
 
 
 def read_config(path):
@@ -71,7 +71,6 @@ def table_rows(config):
             lines.append(f"| {row['about']} | {limit(row)} | | not measured | | {row.get('unit', '')} | |")
             continue
         bench = row["figure"].split(".")[0]
-        at = dict(figures)
         numbers = [value for _, value in figures]
         if row.get("samples"):
             condition = f"{row.get('statistic', 'every one')} of {row['samples']} samples at tt"
@@ -82,7 +81,7 @@ def table_rows(config):
             numbers = []
         else:
             condition = "tt, ss_cold, ff_hot"
-            typical = number(at["tt"]) if "tt" in at else ""
+            typical = next((number(value) for where, value in figures if where.split()[0] == "tt"), "")
         if "at" in row:
             condition += ", " + ", ".join(f"{key} = {value}" for key, value in row["at"].items())
         least = number(min(numbers)) if numbers else ""
