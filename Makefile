@@ -32,7 +32,7 @@ stdlib: tools
 	scripts/stdlib
 
 # block benches and osc at the crossings, outside CI; rewrites doc/crossings.md
-crossings: tools
+crossings: layout model
 	$(PYTHON) scripts/crossings.py
 
 # datasheet plots from their own osc runs at the sign-off corners; rewrites doc/plots/
