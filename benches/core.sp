@@ -118,21 +118,34 @@ alter vn2 dc = $vhi
 op
 let i = i(vn1)
 set ota1_hi = $&i
+let w = v(w2)
+set fol2_hi = $&w
 alter vn2 dc = $vlo
 op
 let i = i(vn1)
 set ota1_lo = $&i
+let w = v(w2)
+set fol2_lo = $&w
 alter vn2 dc = $vc
 alter vn1 dc = $vhi
 op
 let i = -i(vn2)
 set ota2_hi = $&i
+let w = v(w1)
+set fol1_hi = $&w
 alter vn1 dc = $vlo
 op
 let i = -i(vn2)
 set ota2_lo = $&i
+let w = v(w1)
+set fol1_lo = $&w
 let ota1_compression_pct = 100*(1 - ($ota1_hi - $ota1_lo)/0.4/$gm1)
 let ota2_compression_pct = 100*(1 - ($ota2_hi - $ota2_lo)/0.4/$gm2)
 print ota1_compression_pct ota2_compression_pct
+
+* followers' second-order term, w = w0 + gain v + a2 v^2, from the same points
+let fol1_a2 = ($fol1_hi + $fol1_lo - 2*op1.v(w1))/(2*0.04)
+let fol2_a2 = ($fol2_hi + $fol2_lo - 2*op1.v(w2))/(2*0.04)
+print fol1_a2 fol2_a2
 .endc
 .end

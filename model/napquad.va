@@ -7,7 +7,7 @@
 // Each OTA is i = isat tanh(Gm v / isat): Gm for small signals, and isat from the shortfall of its
 // chord over +-200 mV, which lowers the loop's Gm by about 1 % at the regulated amplitude.
 // gm3 is the cross-coupled pair on R's tap: i3 = ITAIL tanh(ktap v1 / vk), so gm3 = ITAIL ktap / vk.
-// The followers copy v1 and v2 to VO1 and VO2 with their gains and DC shifts.
+// The followers copy v1 and v2 to VO1 and VO2 with their gains, DC shifts and second-order terms.
 // The amplitude loop is a continuous peak follower on VO1's swing and an integrating OTA with its
 // zero driven from the detector alone, steering ITAIL between 0 and itop. OpenVAF is continuous-time
 // only, so nothing here uses cross, timer, transition, idtmod or absdelay.
@@ -40,6 +40,8 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
     parameter real fol2 = 0.95 from (0:inf);
     parameter real vsh1 = 0.0 from (-inf:inf);      // DC of VO1 less VCM (V)
     parameter real vsh2 = 0.0 from (-inf:inf);
+    parameter real fol1sq = 0.0 from (-inf:inf);    // second-order term of follower 1 (1/V)
+    parameter real fol2sq = 0.0 from (-inf:inf);
     // amplitude loop, the design values of the detector and the AGC
     parameter real gdet = 10e-6 from (0:inf);       // charging conductance of the peak follower (S)
     parameter real vsoft = 2e-3 from (0:inf);       // knee of the rectifier (V)
@@ -92,7 +94,7 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
                 + (1 - freed) * gpark * (V(g) - vpre);
 
         // followers
-        V(VO1, VSS) <+ V(VCM, VSS) + vsh1 + fol1 * V(n1);
-        V(VO2, VSS) <+ V(VCM, VSS) + vsh2 + fol2 * V(n2);
+        V(VO1, VSS) <+ V(VCM, VSS) + vsh1 + fol1 * V(n1) + fol1sq * V(n1) * V(n1);
+        V(VO2, VSS) <+ V(VCM, VSS) + vsh2 + fol2 * V(n2) + fol2sq * V(n2) * V(n2);
     end
 endmodule

@@ -39,6 +39,8 @@ PARAMETERS = {
     "fol2_gain": ("fol2", 1.0),
     "vsh1_mv": ("vsh1", 1e-3),
     "vsh2_mv": ("vsh2", 1e-3),
+    "fol1_a2": ("fol1sq", 1.0),
+    "fol2_a2": ("fol2sq", 1.0),
 }
 
 EXTRA = ["gm3_us", "ota1_compression_pct", "ota2_compression_pct"]
