@@ -6,7 +6,7 @@ CONFIG = signoff/napquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test tools unit signoff osc sim stdlib crossings layout model clean
+.PHONY: test tools unit signoff osc sim stdlib crossings spectra agc-sweep layout model clean
 
 test: tools unit signoff
 
@@ -34,6 +34,14 @@ stdlib: tools
 # block benches and osc at the crossings, outside CI; rewrites doc/crossings.md
 crossings: tools
 	$(PYTHON) scripts/crossings.py
+
+# long runs of the Verilog-A model at each corner, outside CI: each reruns the model bench for the cards
+# (model/napquad_CORNER.mod) and rewrites its own section of doc/model-records.md
+spectra: layout model
+	$(PYTHON) scripts/model_records.py spectra
+
+agc-sweep: layout model
+	$(PYTHON) scripts/model_records.py agc-sweep
 
 # core layout from the kit's device generators; magic writes beside its working folder
 layout: tools
