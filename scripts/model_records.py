@@ -380,8 +380,17 @@ def card_table(names, table_corners, cards, identity):
 
 
 def failure_lines(entries):
-    """'- where, what: reason' for each Failure among (where, what, value) entries."""
-    return [f"- {where}, {what}: {value.reason}" for where, what, value in entries if isinstance(value, Failure)]
+    """'- where, what: reason' for each Failure among (where, what, value) entries, one line for a
+    place whose every figure failed for the same reason."""
+    lines = []
+    for where in dict.fromkeys(where for where, _, _ in entries):
+        mine = [(what, value) for place, what, value in entries if place == where]
+        reasons = {value.reason for _, value in mine if isinstance(value, Failure)}
+        if len(reasons) == 1 and all(isinstance(value, Failure) for _, value in mine) and len(mine) > 1:
+            lines.append(f"- {where}, every figure: {reasons.pop()}")
+        else:
+            lines += [f"- {where}, {what}: {value.reason}" for what, value in mine if isinstance(value, Failure)]
+    return lines
 
 
 def spectra_section(names, table_corners, cards, results, identity, seconds):
@@ -413,7 +422,7 @@ def spectra_section(names, table_corners, cards, results, identity, seconds):
     lines += ["", f"Spectra of VO1 from the model, made by {identity}:", ""]
     rows = [["Spectrum run", *[run_state(results.get(name)) for name in names]]]
     for figure, label, form in SPECTRUM_FIGURES:
-        rows.append([label, *[cell(results[name][0][figure], form) if name in results else "" for name in names]])
+        rows.append([label, *[cell(results[name][0][figure], form) if name in results else "not run" for name in names]])
     rows.append(["Saved spectrum", *[f"`{results[name][1].relative_to(ROOT)}`" if name in results and results[name][1]
                                       else "none" for name in names]])
     lines += table(["", *names], rows)
@@ -487,9 +496,9 @@ def agc_section(names, table_corners, cards, starts, steps, identity, seconds):
 
     failures = []
     for (name, target), result in starts.items():
-        failures += failure_lines([(name, f"start at {target} mV, {figure}", result[figure]) for figure, _ in START_FIGURES])
+        failures += failure_lines([(f"{name}, start at {target} mV", figure, result[figure]) for figure, _ in START_FIGURES])
     for (name, step), result in steps.items():
-        failures += failure_lines([(name, f"step of {step:+d} mV, {figure}", result[figure]) for figure, _, _ in STEP_FIGURES])
+        failures += failure_lines([(f"{name}, step of {step:+d} mV", figure, result[figure]) for figure, _, _ in STEP_FIGURES])
     if failures:
         lines += ["", "Failed runs and figures:", "", *failures]
     return lines
