@@ -58,6 +58,22 @@ Each row below is a row of the sign-off configurations, with the least, typical 
 <!-- characteristics: begin -->
 <!-- characteristics: end -->
 
+### Definitions
+
+The whole-circuit figures are measured on VO1 and VO2 over the whole cycles of VO1 in the last 0.5 ms of a run of 2 ms from EN (`napquad_meas/`).
+
+| Figure | Definition |
+|---|---|
+| Frequency | from VO1's rising crossings |
+| Phase error | \|phase(VO2) − phase(VO1) − 90°\| of the two fundamentals |
+| Amplitude | mean half peak-to-peak of VO1's cycles |
+| Amplitude ratio | 20·log10 of VO1's fundamental over VO2's |
+| THD | harmonics 2 to 10 of VO1 against its fundamental |
+| Settling | time from EN's edge after which every cycle amplitude of VO1 stays within ±5 % of the mean of the last ten cycles |
+| Supply current | mean current from VDD, loads included |
+| Quadrature cycles | cycles with a VO1 amplitude of 160 to 240 mV whose VO2 crossing lies 90 ± 10° from VO1's |
+| Overshoot | (peak envelope − final)/(final − initial)·100 after VREF steps by +20 mV, so it is relative to the step |
+
 ## Frequency over corners and crossings
 
 ![Oscillation frequency at the sign-off corners and at the crossings](plots/frequency.png)
