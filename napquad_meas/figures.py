@@ -78,20 +78,25 @@ def mean_current_ua(time, supply_current, reference, start, stop):
     return -1e6 * np.mean(np.interp(grid, time, supply_current))
 
 
-def overshoot_pct(time, vo1, step, stop, before=10, final_cycles=10):
-    """(peak envelope - final) / (final - initial) * 100 for a step of the amplitude target at `step`.
-
-    The envelope is VO1's cycle amplitude. Initial is the mean of the `before`
-    cycles ending at the step, final that of the last final_cycles cycles.
-    """
+def step_levels(time, vo1, step, stop, before=10, final_cycles=10):
+    """(initial, final, ends, amplitudes) of VO1's cycle amplitude around a step of the amplitude
+    target at `step`: initial is the mean of the `before` cycles ending at the step, final that of
+    the last final_cycles cycles, and ends and amplitudes are the cycles after the step."""
     ends, amplitudes = sine.cycle_amplitudes(time, vo1, time[0], stop)
     earlier = amplitudes[ends <= step]
-    later = amplitudes[ends > step]
+    later_ends, later = ends[ends > step], amplitudes[ends > step]
     if len(earlier) < before or len(later) < final_cycles + 1:
         raise MeasurementError("too few cycles around the step")
     initial = np.mean(earlier[-before:])
     final = np.mean(later[-final_cycles:])
     if abs(final - initial) < 1e-3 * abs(final):
         raise MeasurementError("the amplitude did not move with the step")
+    return initial, final, later_ends, later
+
+
+def overshoot_pct(time, vo1, step, stop):
+    """(peak envelope - final) / (final - initial) * 100 for a step of the amplitude target at `step`,
+    with the envelope as VO1's cycle amplitude."""
+    initial, final, _, later = step_levels(time, vo1, step, stop)
     peak = later.max() if final > initial else later.min()
     return 100 * (peak - final) / (final - initial)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import sine
+from . import figures, sine
 from .waveform import MeasurementError
 
 # 4-term Blackman-Harris: sidelobes below -92 dB, main lobe +-4 bins
@@ -130,26 +130,10 @@ def settled_from(time, values, start, stop, tolerance, final_cycles=10):
     return start if len(outside) == 0 else ends[outside[-1]]
 
 
-def step_levels(time, vo1, step, stop, before=10, final_cycles=10):
-    """(initial, final, ends, amplitudes) of VO1's cycle amplitude around a step of the amplitude
-    target at `step`: initial is the mean of the `before` cycles ending at the step, final that of
-    the last final_cycles cycles, as for the overshoot; ends and amplitudes are the cycles after it."""
-    ends, amplitudes = sine.cycle_amplitudes(time, vo1, time[0], stop)
-    earlier = amplitudes[ends <= step]
-    later_ends, later = ends[ends > step], amplitudes[ends > step]
-    if len(earlier) < before or len(later) < final_cycles + 1:
-        raise MeasurementError("too few cycles around the step")
-    initial = np.mean(earlier[-before:])
-    final = np.mean(later[-final_cycles:])
-    if abs(final - initial) < 1e-3 * abs(final):
-        raise MeasurementError("the amplitude did not move with the step")
-    return initial, final, later_ends, later
-
-
 def step_settle_ms(time, vo1, step, stop, share=0.05):
     """Time from a step of the amplitude target at `step` after which every cycle amplitude of VO1
     stays within share of the step's height (final - initial) of the final amplitude, in ms."""
-    initial, final, ends, amplitudes = step_levels(time, vo1, step, stop)
+    initial, final, ends, amplitudes = figures.step_levels(time, vo1, step, stop)
     outside = np.nonzero(np.abs(amplitudes - final) > share * abs(final - initial))[0]
     if len(outside) == 0:
         return 0.0

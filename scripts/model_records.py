@@ -330,7 +330,7 @@ def agc_run(name, corner, target_mv, step_mv):
         }
     else:
         def level(s, index):
-            return 1e3 * spectrum.step_levels(s["time"], s["vo1"], s["step"], s["stop"])[index]
+            return 1e3 * figures.step_levels(s["time"], s["vo1"], s["step"], s["stop"])[index]
 
         functions = {
             "initial_mv": lambda s: level(s, 0),

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from napquad_meas import spectrum
+from napquad_meas import figures, spectrum
 from napquad_meas.waveform import MeasurementError
 
 FREQ = 48.3e3
@@ -82,7 +82,7 @@ def test_step_settling_within_a_share_of_the_step(initial, final):
     after = np.clip(time - step, 0, None)
     envelope = np.where(time < step, initial, final + (initial - final) * np.exp(-after / tau))
     values = wave(time, envelope=envelope)
-    low, high, _, _ = spectrum.step_levels(time, values, step, STOP)
+    low, high, _, _ = figures.step_levels(time, values, step, STOP)
     assert 1e3 * low == pytest.approx(1e3 * initial, abs=0.01)
     assert 1e3 * high == pytest.approx(1e3 * final, abs=0.05)
     settle = spectrum.step_settle_ms(time, values, step, STOP)
