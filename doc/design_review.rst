@@ -78,7 +78,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - blocks model_agreement
      - A core bench measures C1 and C2 at each corner for the model. R is drawn 0.35 µm wide.
      - ``model_agreement``
-     - R is sixteen 0.35 × 202 µm units. C1 and C2 are measured on the extracted core by its admittance bench (10.65 pF at tt, 11.91 pF at ss_cold, 9.47 pF at ff_hot). The model is not built yet (listed).
+     - R is sixteen 0.35 × 202 µm units. The model bench measures C1 and C2 on the extracted core at each corner (10.65 pF at tt, 11.91 pF at ss_cold, 9.47 pF at ff_hot) with Gm1, Gm2, G1, G2, gm3 and the follower gains, and the model's frequency is 0.55 % above the transistors' at tt, 0.52 % at ss_cold and 0.58 % at ff_hot. With linear OTAs it was 1.6 % above at tt, because each OTA's Gm falls about 1 % at the regulated swing, so the model carries each OTA's compression, measured on the same bench.
    * - R12
      - About 55 transient runs, 30 of them mismatch samples, fit 30 minutes on 8 cores only if one ``osc`` run stays under about 3.5 CPU-minutes.
      - costs CI time
@@ -114,7 +114,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - undocumented
      - A standby bench gives the figure in the datasheet.
      - standby bench
-     - Not built yet, it comes with the datasheet.
+     - The standby bench gives 15.53 µA at tt, 14.62 µA at ss_cold and 16.69 µA at ff_hot, of which 14.33 µA at tt flows into the two loads. The datasheet gives it, and the project's own row ``standby_current`` holds it to 20 µA.
    * - F5
      - The follower's single 200 µm device has no bin in the kit's standard ngspice library.
      - blocks any user of the standard library
@@ -132,7 +132,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - blocks model agreement, costs frequency margin
      - Top-plate coverage 20 %, C1 and C2 measured on the extracted core, the frequency centred there.
      - core admittance bench, ``frequency``
-     - C1 and C2 are 3.5 % above the schematic at tt with all wiring. RS was shortened to 236.8 µm to centre the extracted frequency.
+     - C1 and C2 are 3.5 % above the schematic at tt with all wiring. RS was shortened to 236.8 µm to centre the extracted frequency. The model takes C1 and C2 from the extracted core alone, and agrees with the transistors within 0.58 % at every corner (R11).
    * - L3
      - Raising gm·Rs/2 to cut the temperature drift widens the crossing spread, because Rs spans more than 2/gm across the extremes.
      - the proposed fix fails
