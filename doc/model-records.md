@@ -7,11 +7,11 @@ These are long runs of napquad's Verilog-A model at the three sign-off corners, 
 <!-- section spectra: begin -->
 ## Spectra
 
-`make spectra` ran the model bench at each corner for its card, then `benches/model_spectrum.sp` on the model with that card: 10 ms from EN at a fixed 50 ns step (350 to 500 points a cycle), with VREF − VCM = 200 mV and the harness's pin conditions and loads. The spectrum of VO1 is taken over its whole cycles from the point where every cycle amplitude stays within 0.1 % of the mean of the last ten to the end of the run (at least 200 cycles are required), on the samples that span them, with a 4-term Blackman-Harris window, so harmonic k falls on bin k·N for N cycles. Each harmonic is the power in its main lobe (±4 bins), THD takes harmonics 2 to 10, and the largest non-harmonic spur is the largest bin outside the main lobes of DC and of every harmonic up to the Nyquist frequency, against the fundamental's bin. The frequency is counted from VO1's rising crossings over the same cycles, and the phase error is |phase(VO2) − phase(VO1) − 90°| of the fundamentals over them, as the osc bench measures it. The settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). The spectra of VO1 and VO2 (amplitude and phase of every bin) are saved in `build/records/spectra/CORNER.npz`, outside the tree. The run took 1.7 min of wall time.
+`make spectra` ran the model bench at each corner for its card, then `benches/model_spectrum.sp` on the model with that card: 10 ms from EN at a fixed 50 ns step (350 to 500 points a cycle), with VREF − VCM = 200 mV and the harness's pin conditions and loads. The spectrum of VO1 is taken over its whole cycles from the point where every cycle amplitude stays within 0.1 % of the mean of the last ten to the end of the run (at least 200 cycles are required), on the samples that span them, with a 4-term Blackman-Harris window, so harmonic k falls on bin k·N for N cycles. Each harmonic is the power in its main lobe (±4 bins), THD takes harmonics 2 to 10, and the largest non-harmonic spur is the largest bin outside the main lobes of DC and of every harmonic up to the Nyquist frequency, against the fundamental's bin. The frequency is counted from VO1's rising crossings over the same cycles, and the phase error is |phase(VO2) − phase(VO1) − 90°| of the fundamentals over them, as the osc bench measures it. The settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). The spectra of VO1 and VO2 (amplitude and phase of every bin) are saved in `build/records/spectra/CORNER.npz`, outside the tree. The run took 1.9 min of wall time.
 
 A model with no noise source and no mismatch has no noise floor: its non-harmonic bins are what is left of the envelope's settling and of the integration, so the spur figure shows how clean the model's steady state is, not a figure of the circuit.
 
-Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:37 UTC at commit 41e97ab:
+Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:46 UTC at commit d1122b7:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -20,38 +20,38 @@ Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) 
 | Model bench | ran | ran | ran |
 | Model's frequency (kHz) | 48.411 | 40.930 | 57.724 |
 | Transistors' frequency, extracted core (kHz) | 48.147 | 40.720 | 57.393 |
-| freq_error_pct (%) | 0.548 | 0.515 | 0.576 |
-| Model's amplitude (mV) | 200.38 | 200.63 | 200.32 |
-| Model's THD over 0.5 ms (%) | 0.162 | 0.164 | 0.169 |
-| model_agreement row (at most 3 %) | met: 0.548478 % (at most 3) at tt | met: 0.514745 % (at most 3) at ss_cold | met: 0.576423 % (at most 3) at ff_hot |
+| freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
+| Model's amplitude (mV) | 200.71 | 200.97 | 200.43 |
+| Model's THD over 0.5 ms (%) | 0.282 | 0.293 | 0.280 |
+| model_agreement row (at most 3 %) | met: 0.548091 % (at most 3) at tt | met: 0.51556 % (at most 3) at ss_cold | met: 0.577546 % (at most 3) at ff_hot |
 
-Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:37 UTC at commit 41e97ab:
+Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:46 UTC at commit d1122b7:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Spectrum run | ran | ran | ran |
-| Settling from EN, within 5 % (ms) | 0.699 | 0.634 | 0.704 |
-| Amplitude within 0.1 % from EN (ms) | 1.649 | 1.538 | 1.518 |
-| Whole cycles in the spectrum | 402 | 344 | 488 |
-| Spectrum window from EN (ms) | 1.670 to 9.973 | 1.562 to 9.966 | 1.535 to 9.989 |
-| Frequency (kHz) | 48.4133 | 40.9313 | 57.7276 |
-| Amplitude, fundamental's peak (mV) | 200.267 | 200.490 | 200.077 |
-| HD2 (dBc) | −69.6 | −67.8 | −71.6 |
-| HD3 (dBc) | −56.0 | −56.0 | −55.6 |
-| THD, harmonics 2 to 10 (%) | 0.1620 | 0.1643 | 0.1685 |
-| THD (dBc) | −55.8 | −55.7 | −55.5 |
-| Largest non-harmonic spur (dBc) | −142.0 | −139.9 | −139.3 |
-| Frequency of that spur (kHz) | 47.691 | 40.099 | 57.136 |
-| Phase error, VO2 against VO1 (deg) | 0.0390 | 0.0413 | 0.0374 |
+| Settling from EN, within 5 % (ms) | 0.642 | 0.784 | 0.382 |
+| Amplitude within 0.1 % from EN (ms) | 1.696 | 1.811 | 1.456 |
+| Whole cycles in the spectrum | 400 | 333 | 491 |
+| Spectrum window from EN (ms) | 1.717 to 9.979 | 1.835 to 9.970 | 1.474 to 9.979 |
+| Frequency (kHz) | 48.4149 | 40.9330 | 57.7292 |
+| Amplitude, fundamental's peak (mV) | 200.234 | 200.449 | 200.050 |
+| HD2 (dBc) | −52.8 | −52.3 | −53.0 |
+| HD3 (dBc) | −55.9 | −55.8 | −55.5 |
+| THD, harmonics 2 to 10 (%) | 0.2813 | 0.2916 | 0.2798 |
+| THD (dBc) | −51.0 | −50.7 | −51.1 |
+| Largest non-harmonic spur (dBc) | −140.1 | −145.4 | −137.0 |
+| Frequency of that spur (kHz) | 47.810 | 40.318 | 57.024 |
+| Phase error, VO2 against VO1 (deg) | 0.0391 | 0.0415 | 0.0375 |
 | Saved spectrum | `build/records/spectra/tt.npz` | `build/records/spectra/ss_cold.npz` | `build/records/spectra/ff_hot.npz` |
 <!-- section spectra: end -->
 
 <!-- section agc-sweep: begin -->
 ## Amplitude loop
 
-`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. The run took 1.8 min of wall time.
+`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. The run took 1.9 min of wall time.
 
-Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:39 UTC at commit 41e97ab:
+Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:48 UTC at commit d1122b7 plus uncommitted changes:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -60,33 +60,31 @@ Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-swee
 | Model bench | ran | ran | ran |
 | Model's frequency (kHz) | 48.411 | 40.930 | 57.724 |
 | Transistors' frequency, extracted core (kHz) | 48.147 | 40.720 | 57.393 |
-| freq_error_pct (%) | 0.548 | 0.515 | 0.576 |
-| Model's amplitude (mV) | 200.38 | 200.63 | 200.32 |
-| Model's THD over 0.5 ms (%) | 0.162 | 0.164 | 0.169 |
-| model_agreement row (at most 3 %) | met: 0.548478 % (at most 3) at tt | met: 0.514745 % (at most 3) at ss_cold | met: 0.576423 % (at most 3) at ff_hot |
+| freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
+| Model's amplitude (mV) | 200.71 | 200.97 | 200.43 |
+| Model's THD over 0.5 ms (%) | 0.282 | 0.293 | 0.280 |
+| model_agreement row (at most 3 %) | met: 0.548091 % (at most 3) at tt | met: 0.51556 % (at most 3) at ss_cold | met: 0.577546 % (at most 3) at ff_hot |
 
-Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:39 UTC at commit 41e97ab:
+Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:48 UTC at commit d1122b7 plus uncommitted changes:
 
 | VREF − VCM (mV) | tt amplitude (mV) | tt settling (ms) | ss_cold amplitude (mV) | ss_cold settling (ms) | ff_hot amplitude (mV) | ff_hot settling (ms) |
 |---|---|---|---|---|---|---|
-| 150 | 150.18 | 0.595 | 150.36 | 0.000 | 150.06 | 0.720 |
-| 175 | 175.38 | 0.658 | 175.55 | 0.536 | 175.26 | 0.704 |
-| 200 | 200.55 | 0.699 | 200.72 | 0.634 | 200.45 | 0.704 |
-| 225 | 225.71 | 0.721 | 225.87 | 0.683 | 225.61 | 0.687 |
-| 250 | 250.85 | 0.742 | 251.01 | 0.733 | 250.76 | 0.704 |
+| 150 | 150.16 | 0.763 | 150.34 | 0.879 | 150.04 | 0.535 |
+| 175 | 175.36 | 0.703 | 175.53 | 0.832 | 175.25 | 0.467 |
+| 200 | 200.53 | 0.642 | 200.69 | 0.785 | 200.43 | 0.382 |
+| 225 | 225.68 | 0.582 | 225.84 | 0.737 | 225.59 | 0.296 |
+| 250 | 250.82 | 0.522 | 250.97 | 0.666 | 250.74 | 0.210 |
 
-A settling time of 0 means that every cycle from EN on was already within 5 % of the final amplitude: while EN is low, node 2 is parked at VREF − VCM, so the oscillation starts near its target.
-
-Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:39 UTC at commit 41e97ab:
+Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:48 UTC at commit d1122b7 plus uncommitted changes:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +20 mV: Amplitude before the step (mV) | 200.55 | 200.72 | 200.45 |
-| +20 mV: Amplitude after the step (mV) | 220.68 | 220.84 | 220.58 |
-| +20 mV: Overshoot (%) | 0.012 | 0.012 | 0.052 |
-| +20 mV: Settling from the step, within 5 % of its height (ms) | 0.891 | 0.869 | 0.903 |
-| −20 mV: Amplitude before the step (mV) | 200.55 | 200.72 | 200.45 |
-| −20 mV: Amplitude after the step (mV) | 180.41 | 180.59 | 180.30 |
-| −20 mV: Overshoot (%) | 0.045 | 0.041 | 0.024 |
-| −20 mV: Settling from the step, within 5 % of its height (ms) | 0.847 | 0.843 | 0.848 |
+| +20 mV: Amplitude before the step (mV) | 200.53 | 200.70 | 200.43 |
+| +20 mV: Amplitude after the step (mV) | 220.65 | 220.81 | 220.56 |
+| +20 mV: Overshoot (%) | 0.019 | 0.015 | 0.067 |
+| +20 mV: Settling from the step, within 5 % of its height (ms) | 0.876 | 0.874 | 0.876 |
+| −20 mV: Amplitude before the step (mV) | 200.53 | 200.70 | 200.43 |
+| −20 mV: Amplitude after the step (mV) | 180.39 | 180.56 | 180.28 |
+| −20 mV: Overshoot (%) | 0.042 | 0.046 | 0.023 |
+| −20 mV: Settling from the step, within 5 % of its height (ms) | 0.853 | 0.847 | 0.855 |
 <!-- section agc-sweep: end -->
