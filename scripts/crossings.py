@@ -14,6 +14,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from napquad_meas import simout  # noqa: E402
+
 CORNERS = "crossings/corners.toml"
 OUTPUT = "doc/crossings.md"
 RUNS = "build/crossings"
@@ -61,24 +65,7 @@ def simulate(bench, corner, config, extra):
 
 def parse(bench, corner, output, code):
     run = Run(bench, corner)
-    summary = None
-    for line in output.splitlines():
-        if line.startswith(f"{bench} {corner}: "):
-            summary = line.split(": ", 1)[1]
-        elif match := re.match(r"row (\S+), ([^:]+): (.*)", line):
-            run.rows[match[1]] = (match[2].removesuffix(" on the schematic"), match[3])
-    pairs = re.findall(r"(\w+)=(\S+?)(?:, |$)", summary or "")
-    if summary and pairs and ", ".join(f"{name}={value}" for name, value in pairs) == summary:
-        run.figures = dict(pairs)
-    elif summary:
-        run.failure = summary
-    last = output.strip().splitlines()[-1] if output.strip() else "no output"
-    if not run.failure and not run.figures:
-        run.failure = f"signoff printed no figures, exit {code}: {last}"
-    elif not run.failure and code not in (0, 1):
-        run.failure = f"signoff exited with {code}: {last}"
-    elif not run.failure and code == 1 and all(status == "met" for status, _ in run.rows.values()):
-        run.failure = f"signoff exited with 1 and no row missed: {last}"
+    run.figures, run.rows, run.failure = simout.read(bench, corner, output, code)
     return run
 
 

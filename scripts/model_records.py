@@ -29,7 +29,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from napquad_meas import figures, sine, spectrum  # noqa: E402
+from napquad_meas import figures, simout, sine, spectrum  # noqa: E402
 from napquad_meas.post import edge_time  # noqa: E402
 from napquad_meas.waveform import MeasurementError, load  # noqa: E402
 
@@ -107,24 +107,11 @@ def bench_command(corner):
 
 def parse_bench(corner, output, code):
     card = Card(corner)
-    summary = None
-    for line in output.splitlines():
-        if line.startswith(f"model {corner}: "):
-            summary = line.split(": ", 1)[1]
-        elif match := re.match(r"row model_agreement, ([^:]+): (.*)", line):
-            card.row = f"{match[1].removesuffix(' on the schematic')}: {match[2]}"
-    pairs = re.findall(r"(\w+)=(\S+?)(?:, |$)", summary or "")
-    if summary and pairs and ", ".join(f"{name}={value}" for name, value in pairs) == summary:
-        card.figures = {name: float(value) for name, value in pairs}
-    elif summary:
-        card.failure = summary
-    last = output.strip().splitlines()[-1] if output.strip() else "no output"
-    if not card.failure and not card.figures:
-        card.failure = f"signoff printed no figures, exit {code}: {last}"
-    elif not card.failure and code not in (0, 1):
-        card.failure = f"signoff exited with {code}: {last}"
-    elif not card.failure and code == 1 and card.row.startswith("met"):
-        card.failure = f"signoff exited with 1 and the row was met: {last}"
+    figures, rows, card.failure = simout.read("model", corner, output, code)
+    if "model_agreement" in rows:
+        card.row = ": ".join(rows["model_agreement"])
+    if not card.failure:
+        card.figures = {name: float(value) for name, value in figures.items()}
     return card
 
 

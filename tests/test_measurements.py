@@ -247,3 +247,24 @@ def test_compose_replaces_the_cells_that_the_netlist_defines(tmp_path):
     assert includes[:2] == ["header.spice", str(netlist)]
     assert not any(path.endswith("cells/core.spice") for path in includes)
     assert any(path.endswith("cells/napquad.spice") for path in includes)
+
+
+# signoff sim output
+
+def test_simout_reads_figures_and_rows():
+    from napquad_meas import simout
+
+    output = ("gm3 tt: gm3_us=0.32441, gm3_top_r=3.0028\n"
+              "row gm3_range_top, met on the schematic: 3.002771 (at least 2) at tt\n"
+              "Not a sign-off. Schematic of negres\n")
+    figures, rows, failure = simout.read("gm3", "tt", output, 0)
+    assert figures == {"gm3_us": "0.32441", "gm3_top_r": "3.0028"}
+    assert rows == {"gm3_range_top": ("met", "3.002771 (at least 2) at tt")}
+    assert failure == ""
+
+
+def test_simout_fails_without_figures():
+    from napquad_meas import simout
+
+    _, _, failure = simout.read("gm3", "tt", "Traceback: boom\n", 2)
+    assert failure.startswith("signoff printed no figures")

@@ -1,0 +1,28 @@
+"""Reading what `signoff sim` prints for one bench at one corner."""
+
+import re
+
+
+def read(bench, corner, output, code):
+    """(figures, rows, failure): the figures as text, {row: (status, detail)} with "on the schematic"
+    dropped from the status, and why the run can't be read, or ""."""
+    figures, rows, failure, summary = {}, {}, "", None
+    for line in output.splitlines():
+        if line.startswith(f"{bench} {corner}: "):
+            summary = line.split(": ", 1)[1]
+        elif match := re.match(r"row (\S+), ([^:]+): (.*)", line):
+            rows[match[1]] = (match[2].removesuffix(" on the schematic"), match[3])
+    pairs = re.findall(r"(\w+)=(\S+?)(?:, |$)", summary or "")
+    if summary and pairs and ", ".join(f"{name}={value}" for name, value in pairs) == summary:
+        figures = dict(pairs)
+    elif summary:
+        failure = summary
+
+    last = output.strip().splitlines()[-1] if output.strip() else "no output"
+    if not failure and not figures:
+        failure = f"signoff printed no figures, exit {code}: {last}"
+    elif not failure and code not in (0, 1):
+        failure = f"signoff exited with {code}: {last}"
+    elif not failure and code == 1 and all(status == "met" for status, _ in rows.values()):
+        failure = f"signoff exited with 1 and no row missed: {last}"
+    return figures, rows, failure
