@@ -352,7 +352,10 @@ def card_table(names, table_corners, cards, identity):
                                 ("freq_khz", "Transistors' frequency, extracted core (kHz)", "{:.3f}"),
                                 ("freq_error_pct", "freq_error_pct (%)", "{:.3f}"),
                                 ("model_amplitude_mv", "Model's amplitude (mV)", "{:.2f}"),
-                                ("model_thd_pct", "Model's THD over 0.5 ms (%)", "{:.3f}")]:
+                                ("amplitude_mv", "Transistors' amplitude (mV)", "{:.2f}"),
+                                ("model_thd_pct", "Model's THD over 0.5 ms (%)", "{:.3f}"),
+                                ("model_settle_ms", "Model's settling from EN (ms)", "{:.3f}"),
+                                ("settle_ms", "Transistors' settling from EN (ms)", "{:.3f}")]:
         row = [label]
         for name in names:
             value = cards[name].figures.get(figure)
@@ -449,7 +452,8 @@ def agc_section(names, table_corners, cards, starts, steps, identity, seconds):
         "height (final − initial) of the final. "
         "The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. "
         "The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters "
-        "come from the card. "
+        "come from the card. Its settling from EN is therefore slower than the transistors' (see the cards' table), so the "
+        "settling times below compare targets and steps with each other rather than stand for the circuit. "
         f"The run took {seconds / 60:.1f} min of wall time.",
         "",
     ]
