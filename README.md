@@ -35,7 +35,7 @@ The whole-circuit figures below simulate the drawn core as Magic extracts it (ca
 | function_tt (cycles) | ≥ 15 at tt | 23 | | | met, extracted core |
 | function (cycles) | ≥ 15 | 23 | 20 | 28 | met, extracted core |
 | agc_stability (%) | ≤ 10 | 0.024 | 0.109 | 0.057 | met, extracted core |
-| model_agreement (%) | ≤ 3 | | | | open, the model is not built yet |
+| model_agreement (%) | ≤ 3 | 0.548 | 0.516 | 0.578 | met, model against the extracted core |
 
 The same run's 30 mismatch samples at tt (`ratio` bench, fixed seeds) give the spreads below. Every sample meets the phase error and the amplitude rows of the project's own configuration.
 
@@ -86,8 +86,10 @@ The block rows are the design's own budgets, on short benches of one block each,
 | bias_output_high (nA) | ≤ 275 | 253.1 | 252.5 | 253.8 | met |
 | bias_off (nA) | ≤ 1 | 0.002 | 0.002 | 0.034 | met |
 | bias_start (µs) | ≤ 10 | 1.73 | 1.70 | 1.83 | met |
+| gm_balance (%), Gm2 against Gm1 biased by the bias block, extracted core | ±1 | −0.016 | 0.001 | −0.030 | met |
+| standby_current (µA), EN low, loads included, extracted core | ≤ 20 | 15.53 | 14.62 | 16.69 | met |
 
-Two faults are planted in copies of the project, and both are caught. In `bias` the pull-up of the cascode gate is driven from the inverted enable, which fails bias_output_low. In the core layout one letter of the capacitor array's common-centroid pattern is mistyped, so a unit of C2 lands on node 1, which fails LVS.
+Three faults are planted in copies of the project, and each is caught. In `bias` the pull-up of the cascode gate is driven from the inverted enable, which fails bias_output_low. In `bias` again, the mirror that feeds OTA2's bias gets a second unit, so OTA2 runs at twice its current, Gm2 rises 10 % and the model's frequency with it, which fails gm_balance on the model bench. In the core layout one letter of the capacitor array's common-centroid pattern is mistyped, so a unit of C2 lands on node 1, which fails LVS.
 
 What is still open, with its figure and reason, is listed in `signoff/pending`, and CI prints that list at the end of every run.
 
