@@ -7,11 +7,11 @@ These are long runs of napquad's Verilog-A model at the three sign-off corners, 
 <!-- section spectra: begin -->
 ## Spectra
 
-`make spectra` ran the model bench at each corner for its card, then `benches/model_spectrum.sp` on the model with that card: 10 ms from EN at a fixed 50 ns step (350 to 500 points a cycle), with VREF − VCM = 200 mV and the harness's pin conditions and loads. The spectrum of VO1 is taken over its whole cycles from the point where every cycle amplitude stays within 0.1 % of the mean of the last ten to the end of the run (at least 200 cycles are required), on the samples that span them, with a 4-term Blackman-Harris window, so harmonic k falls on bin k·N for N cycles. Each harmonic is the power in its main lobe (±4 bins), THD takes harmonics 2 to 10, and the largest non-harmonic spur is the largest bin outside the main lobes of DC and of every harmonic up to the Nyquist frequency, against the fundamental's bin. The frequency is counted from VO1's rising crossings over the same cycles, and the phase error is |phase(VO2) − phase(VO1) − 90°| of the fundamentals over them, as the osc bench measures it. The settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). The spectra of VO1 and VO2 (amplitude and phase of every bin) are saved in `build/records/spectra/CORNER.npz`, outside the tree. The run took 1.9 min of wall time.
+`make spectra` ran the model bench at each corner for its card, then `benches/model_spectrum.sp` on the model with that card: 10 ms from EN at a fixed 50 ns step (350 to 500 points a cycle), with VREF − VCM = 200 mV and the harness's pin conditions and loads. The spectrum of VO1 is taken over its whole cycles from the point where every cycle amplitude stays within 0.1 % of the mean of the last ten to the end of the run (at least 200 cycles are required), on the samples that span them, with a 4-term Blackman-Harris window, so harmonic k falls on bin k·N for N cycles. Each harmonic is the power in its main lobe (±4 bins), THD takes harmonics 2 to 10, and the largest non-harmonic spur is the largest bin outside the main lobes of DC and of every harmonic up to the Nyquist frequency, against the fundamental's bin. The frequency is counted from VO1's rising crossings over the same cycles, and the phase error is |phase(VO2) − phase(VO1) − 90°| of the fundamentals over them, as the osc bench measures it. The settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). The spectra of VO1 and VO2 (amplitude and phase of every bin) are saved in `build/records/spectra/CORNER.npz`, outside the tree. The run took 2.1 min of wall time.
 
 A model with no noise source and no mismatch has no noise floor: its non-harmonic bins are what is left of the envelope's settling and of the integration, so the spur figure shows how clean the model's steady state is, not a figure of the circuit.
 
-Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:46 UTC at commit d1122b7:
+Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 09:01 UTC at commit 6b99092:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -22,10 +22,13 @@ Cards used, made by `make spectra` (`python3 scripts/model_records.py spectra`) 
 | Transistors' frequency, extracted core (kHz) | 48.147 | 40.720 | 57.393 |
 | freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
 | Model's amplitude (mV) | 200.71 | 200.97 | 200.43 |
+| Transistors' amplitude (mV) | 200.03 | 201.19 | 198.18 |
 | Model's THD over 0.5 ms (%) | 0.282 | 0.293 | 0.280 |
+| Model's settling from EN (ms) | 0.642 | 0.785 | 0.382 |
+| Transistors' settling from EN (ms) | 0.443 | 0.423 | 0.425 |
 | model_agreement row (at most 3 %) | met: 0.548091 % (at most 3) at tt | met: 0.51556 % (at most 3) at ss_cold | met: 0.577546 % (at most 3) at ff_hot |
 
-Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 08:46 UTC at commit d1122b7:
+Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_records.py spectra`) on 2026-12-25 09:01 UTC at commit 6b99092:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -49,9 +52,9 @@ Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_re
 <!-- section agc-sweep: begin -->
 ## Amplitude loop
 
-`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. The run took 2.1 min of wall time.
+`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. Its settling from EN is therefore slower than the transistors' (see the cards' table), so the settling times below compare targets and steps with each other rather than stand for the circuit. The run took 2.0 min of wall time.
 
-Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:52 UTC at commit 08d16f9:
+Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -62,10 +65,13 @@ Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-swee
 | Transistors' frequency, extracted core (kHz) | 48.147 | 40.720 | 57.393 |
 | freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
 | Model's amplitude (mV) | 200.71 | 200.97 | 200.43 |
+| Transistors' amplitude (mV) | 200.03 | 201.19 | 198.18 |
 | Model's THD over 0.5 ms (%) | 0.282 | 0.293 | 0.280 |
+| Model's settling from EN (ms) | 0.642 | 0.785 | 0.382 |
+| Transistors' settling from EN (ms) | 0.443 | 0.423 | 0.425 |
 | model_agreement row (at most 3 %) | met: 0.548091 % (at most 3) at tt | met: 0.51556 % (at most 3) at ss_cold | met: 0.577546 % (at most 3) at ff_hot |
 
-Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:52 UTC at commit 08d16f9:
+Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
 
 | VREF − VCM (mV) | tt amplitude (mV) | tt settling (ms) | ss_cold amplitude (mV) | ss_cold settling (ms) | ff_hot amplitude (mV) | ff_hot settling (ms) |
 |---|---|---|---|---|---|---|
@@ -75,7 +81,7 @@ Settled amplitude of VO1 and settling from EN, from the model, made by `make agc
 | 225 | 225.68 | 0.582 | 225.84 | 0.737 | 225.59 | 0.296 |
 | 250 | 250.82 | 0.522 | 250.97 | 0.666 | 250.74 | 0.210 |
 
-Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 08:52 UTC at commit 08d16f9:
+Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
