@@ -84,7 +84,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - costs CI time
      - ``ratio`` starts from the parked state, and planted faults aim at the short block benches.
      - CI wall time
-     - One ``osc`` run took 51 s on one core with the extraction, and the whole CI run, with the layout, both configurations and the standard-library run, 4 min 55 s on 8 cores (2026-12-25).
+     - One ``osc`` run took 51 s on one core with the extraction. The model bench, whose transistor oscillator runs beside the model, takes about 45 s a corner, and the planted fault of the bias mirror aims at its ``gm_balance`` row rather than at the 30-sample row. The whole CI run, with the layout, the model, both configurations, their three faults and the standard-library run, took 6 min 29 s on 8 cores in a clean clone (2026-12-25).
    * - S1
      - A degenerated Gm cannot be tuned from 10 to 100 kHz by its bias. With x = gm·Rs/2 = 3 an unlimited tail raises Gm only 1.33 times, and 10 kHz needs about 17 times less bias, which leaves the gm3 tail below what 200 mV on 10 pF needs.
      - blocks the later trim

@@ -29,12 +29,13 @@ def read_config(path):
     return rows + config.get("spec", [])
 
 
-def source(config, bench):
+def source(config, figure):
+    bench = figure.split(".")[0]
     if config.endswith("napquad_core.toml"):
         return "extracted"
-    if bench == "model":
-        return "model and extracted"
-    if bench in WHOLE_CIRCUIT:
+    if figure == "model.freq_error_pct":
+        return "model against extracted core"
+    if bench in WHOLE_CIRCUIT or bench == "model":
         return "extracted core"
     return "schematic"
 
@@ -70,7 +71,6 @@ def table_rows(config):
         if not figures:
             lines.append(f"| {row['about']} | {limit(row)} | | not measured | | {row.get('unit', '')} | |")
             continue
-        bench = row["figure"].split(".")[0]
         numbers = [value for _, value in figures]
         if row.get("samples"):
             condition = f"{row.get('statistic', 'every one')} of {row['samples']} samples at tt"
@@ -88,7 +88,7 @@ def table_rows(config):
         greatest = number(max(numbers)) if numbers else ""
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['about']}{stretch} | {limit(row)} | {least} | {typical} | {greatest} | "
-                     f"{row.get('unit', '')} | {source(config, bench)}, {condition} |")
+                     f"{row.get('unit', '')} | {source(config, row['figure'])}, {condition} |")
     return lines
 
 

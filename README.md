@@ -86,12 +86,27 @@ The block rows are the design's own budgets, on short benches of one block each,
 | bias_output_high (nA) | ≤ 275 | 253.1 | 252.5 | 253.8 | met |
 | bias_off (nA) | ≤ 1 | 0.002 | 0.002 | 0.034 | met |
 | bias_start (µs) | ≤ 10 | 1.73 | 1.70 | 1.83 | met |
-| gm_balance (%), Gm2 against Gm1 biased by the bias block, extracted core | ±1 | −0.016 | 0.001 | −0.030 | met |
+| gm_balance (%), Gm2 against Gm1 biased by the bias block, extracted core | ±1 | −0.016 | 0.000 | −0.030 | met |
 | standby_current (µA), EN low, loads included, extracted core | ≤ 20 | 15.53 | 14.62 | 16.69 | met |
 
 Three faults are planted in copies of the project, and each is caught. In `bias` the pull-up of the cascode gate is driven from the inverted enable, which fails bias_output_low. In `bias` again, the mirror that feeds OTA2's bias gets a second unit, so OTA2 runs at twice its current, Gm2 rises 10 % and the model's frequency with it, which fails gm_balance on the model bench. In the core layout one letter of the capacitor array's common-centroid pattern is mistyped, so a unit of C2 lands on node 1, which fails LVS.
 
 What is still open, with its figure and reason, is listed in `signoff/pending`, and CI prints that list at the end of every run.
+
+### Model
+
+`model/napquad.va` is a Verilog-A model of the oscillator for OpenVAF (`make model`). The model bench (`model` in `signoff/napquad.toml`) measures the core's parameters on the extracted core at each corner, with the core biased by the bias block, runs the model with them and runs the transistor oscillator beside it. The same CI run gave the figures below. The model's long spectra and amplitude-loop sweeps are in the model records (`doc/model-records.md`), and the datasheet tells how to use the model.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model's frequency (kHz) | 48.41 | 40.93 | 57.72 |
+| Transistors' frequency, extracted core (kHz) | 48.15 | 40.72 | 57.39 |
+| freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
+| Model's phase error (deg) | 0.040 | 0.044 | 0.038 |
+| Model's amplitude (mV) | 200.7 | 201.0 | 200.4 |
+| Model's settling from EN (ms), transistors' in brackets | 0.64 (0.44) | 0.78 (0.42) | 0.38 (0.43) |
+
+The model's phase error holds only the G2 term, because its OTAs have no excess phase. Its amplitude loop carries the design values of the detector and the AGC, so its settling differs from the transistors' by up to 0.36 ms.
 
 ### Standard library
 
@@ -157,7 +172,7 @@ make plots      # the datasheet's plots from their own osc runs
 make datasheet  # the datasheet's characteristics table from the last signoff run
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, `signoff run` on both configurations and `make stdlib`) took 4 min 55 s of wall time on 8 cores on 2026-12-25.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took 6 min 29 s of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
 
 Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 88 s on one core on 2026-12-25.
 
