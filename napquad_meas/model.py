@@ -84,11 +84,17 @@ def compose(deck, header, netlist, replace=None, drop_cells=None, add=()):
     return "\n".join(out) + "\n"
 
 
-def simulate(folder, text):
+def simulate(folder, text, timeout=None):
     """Run one deck with ngspice in its folder; return the log, raise BenchError on any failure."""
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
     (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{folder.name}: ngspice timed out after {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if ERROR.search(line)]

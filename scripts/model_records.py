@@ -29,7 +29,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from napquad_meas import figures, simout, sine, spectrum  # noqa: E402
+from napquad_meas import figures, model, simout, sine, spectrum  # noqa: E402
 from napquad_meas.post import edge_time  # noqa: E402
 from napquad_meas.waveform import MeasurementError, load  # noqa: E402
 
@@ -44,7 +44,6 @@ AGC_DECK = "benches/model_agc.sp"
 WORKERS = 2
 BENCH_TIMEOUT_S = 900
 DECK_TIMEOUT_S = 600
-ERROR = re.compile(r"^\s*error\b|\berror:", re.IGNORECASE)
 
 # spectra
 SETTLED_RATIO = 1e-3  # the spectrum starts where every cycle amplitude is within 0.1 % of the final one
@@ -183,20 +182,10 @@ def compose(deck, corner, values):
 
 def run_deck(folder, text):
     """Run one deck with ngspice in its folder; raise RunError on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.dat"):
-        stale.unlink()
-    (folder / "deck.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=DECK_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice timed out after {DECK_TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise RunError(f"ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+        model.simulate(folder, text, timeout=DECK_TIMEOUT_S)
+    except model.BenchError as error:
+        raise RunError(str(error)) from None
 
 
 def conditions(corner):
