@@ -1,19 +1,9 @@
-// napquad behavioural model
-//
-// Two Gm-C integrators in a loop, with node voltages v1 and v2 taken about VCM:
+// napquad behavioural model: two Gm-C integrators, gm3 on R's tap and the amplitude loop
 //   node 1:  C1 dv1/dt = i1(v2) - G1 v1 + i3(v1)
 //   node 2:  C2 dv2/dt = -i2(v1) - G2 v2
-// which is the loop equation (s C1 + G1 - gm3)(s C2 + G2) + Gm1 Gm2 = 0 with gm3 = di3/dv1 at v1 = 0.
-// Each OTA is i = isat tanh(Gm v / isat): Gm for small signals, and isat from the shortfall of its
-// chord over +-200 mV, which lowers the loop's Gm by about 1 % at the regulated amplitude.
-// gm3 is the cross-coupled pair on R's tap: i3 = ITAIL tanh(ktap v1 / vk), so gm3 = ITAIL ktap / vk.
-// The followers copy v1 and v2 to VO1 and VO2 with their gains, DC shifts and second-order terms.
-// The amplitude loop is a continuous peak follower on VO1's swing and an integrating OTA with its
-// zero driven from the detector alone, steering ITAIL between 0 and itop. OpenVAF is continuous-time
-// only, so nothing here uses cross, timer, transition, idtmod or absdelay.
-// EN is read as a level: low parks node 2 at VREF - VCM, resets the detector and presets ITAIL.
-// The AGC's release timer is an RC ramp from EN, so the preset and the zero's input let go about
-// 40 us after EN rises, as the AGC cell's timer does.
+// so that (s C1 + G1 - gm3)(s C2 + G2) + Gm1 Gm2 = 0, with v1 and v2 about VCM and gm3 = di3/dv1 at 0.
+// OpenVAF is continuous-time only (cross, timer, transition, idtmod and absdelay compile and are wrong),
+// so the detector is a continuous peak follower and the AGC's release timer an RC ramp.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -30,8 +20,9 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
     parameter real c2 = 10.65e-12 from (0:inf);     // node 2 to ground (F)
     parameter real g1 = 308e-9 from [0:inf);        // node 1: R and the parasitics, gm3 off (S)
     parameter real g2 = 0 from (-inf:inf);          // node 2, net (S)
-    parameter real isat1 = 3.3e-6 from (0:inf);     // OTA1's tanh scale (A)
-    parameter real isat2 = 3.3e-6 from (0:inf);     // OTA2's tanh scale (A)
+    // i = isat tanh(Gm v / isat), isat fitted to the chord of the OTA's DC transfer over +-200 mV
+    parameter real isat1 = 3.3e-6 from (0:inf);     // (A)
+    parameter real isat2 = 3.3e-6 from (0:inf);
     // negative conductance
     parameter real ktap = 0.25 from (0:1];          // tap of R from VCM, so the pair sees ktap v1
     parameter real vk = 0.077 from (0:inf);         // tanh scale of the pair, ITAIL ktap / gm3 (V)
@@ -70,19 +61,19 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
         vpre = vs * atanh(1 - 2 * ipre / itop);
         itail = 0.5 * itop * (1 - tanh(V(g) / vs));
 
-        // node 1: C1, G1, OTA1 and gm3
+        // node 1: C1, G1, OTA1 and gm3, i3 = ITAIL tanh(ktap v1 / vk)
         I(n1) <+ c1 * ddt(V(n1)) + g1 * V(n1) - on * isat1 * tanh(gm1 * V(n2) / isat1)
                  - on * itail * tanh(ktap * V(n1) / vk);
         // node 2: C2, G2, OTA2 and the park switch
         I(n2) <+ c2 * ddt(V(n2)) + g2 * V(n2) + on * isat2 * tanh(gm2 * V(n1) / isat2)
                  + (1 - on) * gpark * (V(n2) - vamp);
 
-        // peak follower on VO1's swing, with its droop; reset while EN is low
+        // peak follower on VO1's swing, with its droop, reset while EN is low
         drive = fol1 * V(n1) - V(det);
         I(det) <+ chold * ddt(V(det)) - gdet * vsoft * ln(1 + limexp(drive / vsoft))
                   + idroop * tanh(V(det) / vsoft) + (1 - on) * gpark * V(det);
 
-        // release timer: V(ramp) crosses one half at trelease
+        // release timer: V(ramp) crosses one half at trelease, as the AGC cell's timer does
         I(ramp) <+ trelease / ln(2) * 1e-9 * ddt(V(ramp)) + 1e-9 * (V(ramp) - on);
         freed = 0.5 * (1 + tanh((V(ramp) - 0.5) / 0.02));
 
