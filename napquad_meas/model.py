@@ -1,14 +1,7 @@
-"""The model bench: the core's parameters at the corner, the Verilog-A model run with them,
-and the transistor oscillator beside it.
+"""Model bench: the core's parameters at the corner, the Verilog-A model with them, and the transistors beside it.
 
-signoff runs this as a command bench at each corner, with the cells core (extracted), peakdet, agc
-and bias in $SIGNOFF_NETLIST. Three decks run in folders of $SIGNOFF_DIR, each an existing bench
-with the cells that signoff supplies in place of the deck's own:
-  core/         benches/core.sp with the bias block in place of its bench sources (benches/model_bias.spice)
-  model/        benches/osc.sp with model/napquad.spice and a card of the measured parameters
-  transistors/  benches/osc.sp as it is
-It prints the parameters, the model's figures, the transistors' frequency and freq_error_pct,
-and exits non-zero when any simulation or measurement fails.
+The core bench runs with the bias block in place of its sources (benches/model_bias.spice), and osc.sp runs
+twice, once on model/napquad.spice with the measured card and once on the cells that signoff supplies.
 """
 
 import math
