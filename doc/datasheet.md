@@ -39,7 +39,7 @@ The oscillator is two integrators in a loop. OTA 1 drives node 1 with +Gm1·v2 a
 
 and each Gm is set by its degeneration resistor Rs, as Gm = (2/Rs)·x/(1 + x) with x = gm·Rs/2 of the input pair (about 3 here). The resistor R loads node 1 and gm3 cancels it. Oscillation holds at gm3·R = 1, and gm3 does not enter f0, so the amplitude loop trims gm3's tail and leaves the frequency alone.
 
-While EN is low, a long-channel switch holds node 2 at VREF, R holds node 1 at VCM, the detector is reset and the AGC holds gm3's tail at its preset of about 150 nA. When EN rises, the bias comes up within 2 µs, node 2 is released, and the loop starts from the target amplitude without needing noise to start. The AGC lets go of its preset about 40 µs later. The amplitude overshoots to about 250 mV and settles from above.
+While EN is low, a long-channel switch holds node 2 at VREF, R holds node 1 at VCM, the detector is reset and the AGC holds gm3's tail at its preset of about 150 nA. When EN rises, the bias comes up within 2 µs, node 2 is released, and the loop starts from the target amplitude without needing noise to start. The AGC lets go of its preset about 40 µs later. At tt the amplitude then overshoots to about 250 mV and settles from above, as the start-up plot below shows.
 
 With EN low, napquad still draws about 15.5 µA at tt, because the followers stay on through their 100 kΩ loads (VO1 rests near 0.62 V and VO2 near 0.81 V). The standby bench (`benches/standby.sp`) run by `signoff sim signoff/napquad.toml standby --corner tt` at commit bd0c2ea on 2026-12-25 gave 15.53 µA, of which 14.33 µA flow into the two loads. A system that needs less in standby must disconnect the loads or pull the outputs low outside napquad.
 
