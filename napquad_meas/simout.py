@@ -1,6 +1,28 @@
-"""Reading what `signoff sim` prints for one bench at one corner."""
+"""Running `signoff sim` for one bench at one corner, and reading what it prints."""
 
+import os
 import re
+import signal
+import subprocess
+
+
+def run(command, cwd, timeout):
+    """(output, exit code, failure) of one `signoff sim` command; failure is "" when it ran to the end.
+
+    It runs in a session of its own, so a time-out kills its ngspice runs too.
+    """
+    try:
+        process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, start_new_session=True)
+    except OSError as error:
+        return "", None, f"signoff could not be started ({error})"
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        return "", None, f"timed out after {timeout} s"
+    return output, process.returncode, ""
 
 
 def read(bench, corner, output, code):

@@ -2,9 +2,7 @@
 """Run each block's shortest bench and the osc bench at every crossing, and write doc/crossings.md."""
 
 import datetime
-import os
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -49,18 +47,10 @@ class Run:
 def simulate(bench, corner, config, extra):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", f"{RUNS}/{bench}.{corner}", *extra]
-    try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, start_new_session=True)
-    except OSError as error:
-        return Run(bench, corner, failure=f"signoff could not be started ({error})")
-    try:
-        output, _ = process.communicate(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        return Run(bench, corner, failure=f"timed out after {TIMEOUT_S} s")
-    return parse(bench, corner, output, process.returncode)
+    output, code, failure = simout.run(command, ROOT, TIMEOUT_S)
+    if failure:
+        return Run(bench, corner, failure=failure)
+    return parse(bench, corner, output, code)
 
 
 def parse(bench, corner, output, code):

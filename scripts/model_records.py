@@ -13,9 +13,7 @@ document, failures included. It exits non-zero when any run or figure failed.
 """
 
 import argparse
-import os
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -106,11 +104,11 @@ def bench_command(corner):
 
 def parse_bench(corner, output, code):
     card = Card(corner)
-    figures, rows, card.failure = simout.read("model", corner, output, code)
+    printed, rows, card.failure = simout.read("model", corner, output, code)
     if "model_agreement" in rows:
         card.row = ": ".join(rows["model_agreement"])
     if not card.failure:
-        card.figures = {name: float(value) for name, value in figures.items()}
+        card.figures = {name: float(value) for name, value in printed.items()}
     return card
 
 
@@ -118,20 +116,12 @@ def renew_card(target, corner):
     """Run the model bench at the corner and copy its card to model/napquad_CORNER.mod."""
     out = f"{RUNS}/{target}/bench/{corner}"
     command = [*bench_command(corner), "-j", "1", "--out", out]
-    try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, start_new_session=True)
-    except OSError as error:
-        return Card(corner, failure=f"signoff could not be started ({error})")
-    try:
-        output, _ = process.communicate(timeout=BENCH_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        return Card(corner, failure=f"the model bench timed out after {BENCH_TIMEOUT_S} s")
+    output, code, failure = simout.run(command, ROOT, BENCH_TIMEOUT_S)
+    if failure:
+        return Card(corner, failure=f"the model bench: {failure}")
     (ROOT / RUNS / target / "bench").mkdir(parents=True, exist_ok=True)
     (ROOT / RUNS / target / "bench" / f"{corner}.log").write_text(output)
-    card = parse_bench(corner, output, process.returncode)
+    card = parse_bench(corner, output, code)
     written = ROOT / out / "spec" / "model" / corner / "model" / "napquad_va.mod"
     if not card.failure:
         missing = [name for name in ("model_freq_khz", "freq_khz", "freq_error_pct") if name not in card.figures]

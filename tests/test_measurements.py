@@ -268,3 +268,17 @@ def test_simout_fails_without_figures():
 
     _, _, failure = simout.read("gm3", "tt", "Traceback: boom\n", 2)
     assert failure.startswith("signoff printed no figures")
+
+
+def test_simout_run_times_out():
+    from napquad_meas import simout
+
+    output, code, failure = simout.run(["sleep", "5"], ".", 0.5)
+    assert code is None and failure == "timed out after 0.5 s"
+
+
+def test_simout_run_reports_a_missing_command():
+    from napquad_meas import simout
+
+    _, _, failure = simout.run(["no-such-command-here"], ".", 5)
+    assert failure.startswith("signoff could not be started")
