@@ -21,7 +21,7 @@ from PIL import Image
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from napquad_meas import osc, sine
+from napquad_meas import osc, simout, sine
 from napquad_meas.post import edge_time
 from napquad_meas.waveform import load
 
@@ -86,18 +86,14 @@ def simulate(corner, head):
     command = ["signoff", "sim", CONFIG, "osc", "--corner", corner, "-j", "1", "--out", folder]
     started = datetime.datetime.now(datetime.timezone.utc)
     print(f"osc {corner}: running", flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"osc {corner}: timed out after {TIMEOUT_S} s") from None
-
-    output = result.stdout + result.stderr
-    summary = next((line for line in output.splitlines() if line.startswith(f"osc {corner}: freq_khz=")), None)
-    if summary is None or result.returncode not in (0, 1):
-        raise SystemExit(f"osc {corner}: signoff exited with {result.returncode} and no figures\n{output}")
-    for line in output.splitlines():
-        if line.startswith("row ") and ", met" not in line:
-            print(f"osc {corner}: {line}", file=sys.stderr)
+    output, code, failure = simout.run(command, ROOT, TIMEOUT_S)
+    if not failure:
+        _, rows, failure = simout.read("osc", corner, output, code)
+    if failure:
+        raise SystemExit(f"osc {corner}: {failure}\n{output}")
+    for row, (status, detail) in rows.items():
+        if status != "met":
+            print(f"osc {corner}: row {row}, {status}: {detail}", file=sys.stderr)
 
     data = load(ROOT / folder / "spec/osc" / corner / "osc.dat", ["en", "vo1", "vo2", "idd"])
     return Run(corner, shlex.join(command), started, head, data, osc.measure(data))
