@@ -431,7 +431,7 @@ def agc_section(names, table_corners, cards, starts, steps, identity, seconds):
         "height (final − initial) of the final. "
         "The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. "
         "The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters "
-        "come from the card. Its settling from EN is therefore slower than the transistors' (see the cards' table), so the "
+        "come from the card. Its settling from EN therefore differs from the transistors' (see the cards' table), so the "
         "settling times below compare targets and steps with each other rather than stand for the circuit. "
         f"The run took {seconds / 60:.1f} min of wall time.",
         "",

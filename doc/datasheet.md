@@ -164,7 +164,7 @@ The core's own terms account for σ 0.019 dB of the ratio and 0.096° of the pha
 
 `model/napquad.spice` wraps it in a subcircuit with the pins of the transistor cell, so a testbench can swap one for the other. Load the OSDI file (`pre_osdi build/model/napquad.osdi`) and include a parameter card, which defines the model `napquad_va`. The cards `model/napquad_tt.mod`, `model/napquad_ss_cold.mod` and `model/napquad_ff_hot.mod` are generated from the model bench at each sign-off corner.
 
-The model bench (`napquad_meas/model.py`, bench `model`) measures Gm1, Gm2 and their compression over ±200 mV, G1, G2, C1, C2, gm3 against ITAIL and the follower gains on the extracted core at the corner, with the core biased by the bias block. It then runs the model with them and the transistor oscillator beside it. The sign-off run gives the frequency agreement in Characteristics (model_agreement, at most 3 %). The AGC's values in the model are the design values of the AGC cell, so the model settles more slowly than the transistors (0.64 against 0.44 ms at tt, 0.78 against 0.42 ms at ss_cold, in the sign-off run named in Characteristics), and its settling figures are for comparison between conditions, not for sign-off.
+The model bench (`napquad_meas/model.py`, bench `model`) measures Gm1, Gm2 and their compression over ±200 mV, G1, G2, C1, C2, gm3 against ITAIL and the follower gains on the extracted core at the corner, with the core biased by the bias block. It then runs the model with them and the transistor oscillator beside it. The sign-off run gives the frequency agreement in Characteristics (model_agreement, at most 3 %). The AGC's values in the model are the design values of the AGC cell, so the model's settling differs from the transistors' (0.64 against 0.44 ms at tt, 0.78 against 0.42 ms at ss_cold and 0.38 against 0.43 ms at ff_hot, in the sign-off run named in Characteristics), and its settling figures are for comparison between conditions, not for sign-off.
 
 `make spectra` and `make agc-sweep` run the long records on the model: the spectrum of VO1 over at least 200 cycles at each corner, and the amplitude loop's settling against VREF from 150 to 250 mV above VCM and against steps of ±20 mV. Their results, with the runs that made them, are in the model records (`doc/model-records.md`).
 
