@@ -52,9 +52,9 @@ Spectra of VO1 from the model, made by `make spectra` (`python3 scripts/model_re
 <!-- section agc-sweep: begin -->
 ## Amplitude loop
 
-`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. Its settling from EN is therefore slower than the transistors' (see the cards' table), so the settling times below compare targets and steps with each other rather than stand for the circuit. The run took 2.0 min of wall time.
+`make agc-sweep` ran the model bench at each corner for its card, then `benches/model_agc.sp` on the model with that card: 6 ms from EN at 0.1 µs steps, with VREF driven through the harness's 10 kOhm and the harness's loads. First from EN at five targets, VREF − VCM = 150, 175, 200, 225, 250 mV, with no step: the settled amplitude is the mean half peak-to-peak of VO1's cycles over the last 0.5 ms, and the settling time from EN is the osc bench's (every cycle amplitude within 5 % of the mean of the last ten cycles). Then from 200 mV, VREF steps by +20 mV in one run and by −20 mV in another at 3 ms with a 1 µs edge, timed from the middle of the edge. The envelope is VO1's cycle amplitude (half peak-to-peak); initial is its mean over the ten cycles before the step and final over the last ten. overshoot_pct = (peak envelope − final)/(final − initial)·100, as the agc bench measures it, and the step's settling time is the time after which every cycle amplitude stays within 5 % of the step's height (final − initial) of the final. The model's VREF pin draws no current, so the 10 kOhm sets no time constant here. The peak detector and the AGC are the model's design values, the same at every corner; only the core's parameters come from the card. Its settling from EN therefore differs from the transistors' (see the cards' table), so the settling times below compare targets and steps with each other rather than stand for the circuit. The run took 2.1 min of wall time.
 
-Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
+Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:26 UTC at commit 62e34b1:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -71,7 +71,7 @@ Cards used, made by `make agc-sweep` (`python3 scripts/model_records.py agc-swee
 | Transistors' settling from EN (ms) | 0.443 | 0.423 | 0.425 |
 | model_agreement row (at most 3 %) | met: 0.548091 % (at most 3) at tt | met: 0.51556 % (at most 3) at ss_cold | met: 0.577546 % (at most 3) at ff_hot |
 
-Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
+Settled amplitude of VO1 and settling from EN, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:26 UTC at commit 62e34b1:
 
 | VREF − VCM (mV) | tt amplitude (mV) | tt settling (ms) | ss_cold amplitude (mV) | ss_cold settling (ms) | ff_hot amplitude (mV) | ff_hot settling (ms) |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Settled amplitude of VO1 and settling from EN, from the model, made by `make agc
 | 225 | 225.68 | 0.582 | 225.84 | 0.737 | 225.59 | 0.296 |
 | 250 | 250.82 | 0.522 | 250.97 | 0.666 | 250.74 | 0.210 |
 
-Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:03 UTC at commit 6b99092:
+Steps of VREF from 200 mV, from the model, made by `make agc-sweep` (`python3 scripts/model_records.py agc-sweep`) on 2026-12-25 09:26 UTC at commit 62e34b1:
 
 |  | tt | ss_cold | ff_hot |
 |---|---|---|---|
