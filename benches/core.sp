@@ -17,7 +17,7 @@ CCM vcm 0 100p
 * both nodes held at VCM; i(vn1) and i(vn2) flow from the node into the source
 VN1 n1 0 dc {vcm} ac 1
 VN2 n2 0 dc {vcm} ac 0
-XDUT vdd 0 vcm vref n1 n2 w1 w2 bo1 bf1 bo2 bf2 itail en core
+XDUT vdd 0 vcm vref n1 n2 w1 w2 bo1 bf1 bo2 bf2 itail en en core
 CL1 w1 0 10p
 RL1 w1 0 100k
 CL2 w2 0 10p

@@ -8,7 +8,7 @@ Vcm vcm 0 {vcm}
 
 * OUT held at VCM; i(vout) is the current the cell pushes into node 1
 Vout out 0 {vcm}
-Vtap tap 0 dc {vcm} ac 1 sin({vcm} 52m 50k)
+Vtap tap 0 dc {vcm} ac 1 sin({vcm} 26m 50k)
 Itail ctl itail {itail}
 Xdut vdd 0 out tap vcm itail negres
 
@@ -41,9 +41,9 @@ let gm3_offset_na = i(vout)*1e9
 let rmeg = -0.25/i(vrep)/1e6
 print gm3_offset_na
 
-* gm3 at node 1 is a quarter of the pair's Gm
+* gm3 at node 1 is an eighth of the pair's Gm
 ac lin 1 50k 50k
-let gm3_us = real(i(vout))/4*1e6
+let gm3_us = real(i(vout))/8*1e6
 print gm3_us
 
 * third harmonic over the last two of three cycles
@@ -69,7 +69,7 @@ print gm3_gout_ns
 alterparam itail=300n
 reset
 ac lin 1 50k 50k
-let gm3_top_us = real(i(vout))/4*1e6
+let gm3_top_us = real(i(vout))/8*1e6
 let gm3_top_r = gm3_top_us*op1.rmeg
 print gm3_top_us gm3_top_r
 .endc

@@ -1,9 +1,10 @@
 * napquad negres: negative conductance gm3 at node 1, set by ITAIL
 .subckt negres VDD VSS OUT TAP VCM ITAIL
 
-* tail mirror, 1:1
+* tail mirror, 1:2, so the pair runs at twice ITAIL against the 1/8 tap
 XM5 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long for a 1:1 copy, pin 0.40 to 0.63 V over 20 to 400 nA
-XM6 tail ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as XM5
+XM6A tail ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as XM5
+XM6B tail ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as XM5
 
 * input pair; TAP on the diode side, so the current into OUT rises with TAP
 XM1 diode TAP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ weak inversion up to 300 nA; not lvt, so the tail sits low enough for OUT at 0.75 V
