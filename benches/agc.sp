@@ -4,6 +4,7 @@ napquad amplitude loop, 20 mV step of VREF once settled
 .include cells/napquad.spice
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 VREFS vref_drive 0 pwl(0 {vref} 1.2m {vref} 1.201m {vref+0.02})
 

@@ -1,6 +1,7 @@
-* napquad pins as the datasheet's port table gives them; the deck drives en_drive and vref_drive
+* napquad pins as the datasheet's port table gives them; the deck drives vdd_drive, en_drive and vref_drive
 
-VSUP vdd 0 {vdd}
+* supply, i(vsup) is the current drawn from the pin
+VSUP vdd vdd_drive 0
 
 * enable through 1k
 REN en_drive en 1k

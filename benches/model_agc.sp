@@ -9,6 +9,7 @@ napquad model, amplitude loop: start from enable at VREF, then a step of VREF by
 .include model/napquad_tt.mod
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 VREFS vref_drive 0 pwl(0 {vref} {tstep} {vref} {tstep+1u} {vref+vstep})
 

@@ -7,6 +7,7 @@ napquad model, 10 ms from enable at a fixed 50 ns step, for the spectra of VO1 a
 .include model/napquad_tt.mod
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 VREFS vref_drive 0 {vref}
 

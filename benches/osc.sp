@@ -4,6 +4,7 @@ napquad oscillator, 2 ms from enable
 .include cells/napquad.spice
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 VREFS vref_drive 0 {vref}
 

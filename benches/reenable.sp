@@ -4,6 +4,7 @@ napquad re-enable, EN low for 50 us once running
 .include cells/napquad.spice
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 pwl(0 0 10u 0 10.01u {vdd} 0.6m {vdd} 0.60001m 0 0.65m 0 0.65001m {vdd})
 VREFS vref_drive 0 {vref}
 

@@ -4,6 +4,7 @@ napquad standby current, EN held low
 .include cells/napquad.spice
 .include benches/harness.spice
 
+VDDS vdd_drive 0 {vdd}
 VEN en_drive 0 0
 VREFS vref_drive 0 {vref}
 
