@@ -12,8 +12,12 @@ XMB0 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 * 1/0.5 cascodes leaves the fold sources about 0.3 V. Two units here halve the
 * mirror ratio into MPS, because signal coupled into pb through the MPS drain
 * capacitance is multiplied by that ratio and shows up as excess phase.
-XMNB0 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB1 pcas BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XKB copies the tails' cascode at about their current density, so the reference
+* units sit at the tails' 0.17 V drain and the fold source carries the same
+* shortfall as the tails. Without it Z sourced 35 to 68 nA at balance.
+XMNB0 nbx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB1 nbx BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKB pcas BIAS nbx VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Any longer and the output cascode runs out of room at Z = VCM + 0.25 V with
 * high resistors, 1.7 V and 70 C, where the drop is largest.
 XRPB0 pb rpb1 VSS sky130_fd_pr__res_high_po_0p35 l=30

@@ -15,6 +15,7 @@ def measure(data):
         "freq_khz": 1e-3 * sine.frequency(time, vo1, start, stop),
         "phase_error_deg": figures.phase_error_deg(time, vo1, vo2, start, stop),
         "thd_pct": sine.thd_percent(time, vo1, start, stop),
+        "thd_vo2_pct": sine.thd_percent(time, vo2, start, stop),
         "amplitude_mv": figures.amplitude_mv(time, vo1, start, stop),
         "settle_ms": figures.settle_ms(time, vo1, enable, stop),
         "idd_ua": figures.mean_current_ua(time, data["idd"], vo1, start, stop),

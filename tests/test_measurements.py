@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from napquad_meas import figures, ratio, sine
+from napquad_meas import figures, osc, ratio, sine
 from napquad_meas.post import edge_time
 from napquad_meas.waveform import MeasurementError, load
 
@@ -120,6 +120,17 @@ def test_ratio_bench_gives_each_figure_of_its_sample():
     assert result["phase_error_deg"] == pytest.approx(0.4, abs=0.01)
     assert result["amplitude_mv"] == pytest.approx(190, rel=2e-3)
     assert result["freq_khz"] == pytest.approx(47, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.012), (0.012, 0.004)])
+def test_osc_bench_gives_each_output_its_own_distortion(first, second):
+    time = time_axis()
+    en = np.where(time > 10e-6, 1.8, 0.0)
+    vo1 = tone(time, harmonics=[(2, first)])
+    vo2 = tone(time, phase_deg=90, harmonics=[(3, second)])
+    result = osc.measure({"time": time, "en": en, "vo1": vo1, "vo2": vo2, "idd": -30e-6 + 0 * time})
+    assert result["thd_pct"] == pytest.approx(100 * first, rel=0.01)
+    assert result["thd_vo2_pct"] == pytest.approx(100 * second, rel=0.01)
 
 
 # supply current
