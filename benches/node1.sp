@@ -110,14 +110,16 @@ alterparam dc2 = $dc2
 reset
 tran 0.02u 60u 20u 0.02u
 
-* second harmonic of each current over the last two cycles, and the node-1 H2 it makes:
-* at 2w the loop's admittance is j w C1 (2 - 1/2), so v2 = i2 / (1.5 w C1)
+* second and third harmonics of each current over the last two cycles, and the node-1 H2 and H3
+* they make: at k w the loop's admittance is j w C1 (k - 1/k), so vk = ik / ((k - 1/k) w C1)
 let wt = 2*pi*50e3*time
 let last = length(time) - 1
 let span = time[last] - time[0]
 let w = 2*pi*50e3
 let total_sin = 0
 let total_cos = 0
+let total3_sin = 0
+let total3_cos = 0
 foreach block vota1 vota2 vfol vres vneg vcap vsw
   let s2 = integ(i($block)*sin(2*wt))
   let c2 = integ(i($block)*cos(2*wt))
@@ -127,12 +129,24 @@ foreach block vota1 vota2 vfol vres vneg vcap vsw
   let total_cos = total_cos + c2v
   let i2_na = sqrt(s2v^2 + c2v^2)*1e9
   let h2_dbc = 20*log10(sqrt(s2v^2 + c2v^2)/(1.5*w*c1node*amp) + 1e-30)
-  echo "h2_${block}_na = $&i2_na"
-  echo "h2_${block}_dbc = $&h2_dbc"
+  echo "h2_na_$block = $&i2_na"
+  echo "h2_dbc_$block = $&h2_dbc"
+  let s3 = integ(i($block)*sin(3*wt))
+  let c3 = integ(i($block)*cos(3*wt))
+  let s3v = 2*s3[last]/span
+  let c3v = 2*c3[last]/span
+  let total3_sin = total3_sin + s3v
+  let total3_cos = total3_cos + c3v
+  let h3_dbc = 20*log10(sqrt(s3v^2 + c3v^2)/(8/3*w*c1node*amp) + 1e-30)
+  echo "h3_dbc_$block = $&h3_dbc"
 end
 let total_na = sqrt(total_sin^2 + total_cos^2)*1e9
 let node1_h2_dbc = 20*log10(sqrt(total_sin^2 + total_cos^2)/(1.5*w*c1node*amp))
 echo "h2_total_na = $&total_na"
+let node1_h3_dbc = 20*log10(sqrt(total3_sin^2 + total3_cos^2)/(8/3*w*c1node*amp))
+let node1_h2_pct = 100*10^(node1_h2_dbc/20)
 echo "node1_h2_dbc = $&node1_h2_dbc"
+echo "node1_h2_pct = $&node1_h2_pct"
+echo "node1_h3_dbc = $&node1_h3_dbc"
 .endc
 .end
