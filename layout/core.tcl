@@ -68,33 +68,25 @@ proc begin {cell} {
 
 proc bounds {} {
     select top cell
-    lassign [box values] x1 y1 x2 y2
+    set b [lmap v [box values] { expr {$v / 200.0} }]
     select clear
-    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    return $b
 }
 
-# generated device; returns the half extents of its box
-proc gen {name device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]]
-}
-
+# generated device or placed cell centred at (x, y); returns the half extents of its box
 proc centre {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     if {($x1 + $x2) % 2 || ($y1 + $y2) % 2} { error "$name: box is not centred on the grid" }
     move to [expr {$x1 + [u $x] - ($x1 + $x2) / 2}] [expr {$y1 + [u $y] - ($y1 + $y2) / 2}]
     select clear
+    return [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]]
 }
 
 proc place {name device x y args} {
-    set half [gen $name $device {*}$args]
-    centre $name $x $y
-    return $half
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    return [centre $name $x $y]
 }
 
 # The tap ring's outer edge lies this far inside the box of every MOS generator cell.
@@ -103,7 +95,7 @@ set inset 0.18
 proc ring {kind} {
     if {![info exists ::ring($kind)]} {
         lassign $::unit($kind) device w l nf
-        lassign [gen probe $device w $w l $l nf $nf] hw hh
+        lassign [place probe $device 0 0 w $w l $l nf $nf] hw hh
         select cell probe
         delete
         set ::ring($kind) [list [expr {$hw - $::inset}] [expr {$hh - $::inset}]]
@@ -133,20 +125,17 @@ proc group {name y0 slots} {
 
 proc touch {name net x} {
     if {![info exists ::track($name,$net)]} { error "no track $net in $name" }
-    if {[info exists ::span($name,$net)]} {
-        lassign $::span($name,$net) lo hi
-        set ::span($name,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        set ::span($name,$net) [list $x $x]
-    }
+    lappend ::span($name,$net) $x
 }
 
+proc ends {key} { return [list [tcl::mathfunc::min {*}$::span($key)] [tcl::mathfunc::max {*}$::span($key)]] }
+
+# tracks are painted last, over every x that touched them
 proc finish {} {
     foreach key [array names ::span] {
-        lassign $::span($key) lo hi
-        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }
+        lassign [ends $key] lo hi
         set y $::track($key)
-        rect metal3 [expr {$lo - 0.25}] [expr {$y - 0.2}] [expr {$hi + 0.25}] [expr {$y + 0.2}]
+        rect metal3 [expr {$lo - 0.25}] [expr {$y - 0.2}] [expr {max($hi, $lo + 0.6) + 0.25}] [expr {$y + 0.2}]
     }
 }
 
@@ -165,13 +154,11 @@ proc spine {net x items} {
     foreach item $items {
         if {[string is double -strict $item]} {
             set y $item
-        } elseif {[string first / $item] > 0} {
+        } else {
             lassign [split $item /] group name
+            if {$name eq ""} { set name $net }
             set y $::track($group,$name)
             touch $group $name $x
-        } else {
-            set y $::track($item,$net)
-            touch $item $net $x
         }
         via3 $x $y
         lappend ys $y
@@ -189,32 +176,25 @@ proc terminal {cell net name x} {
 
 # source or drain strip k, through its end away from the gate contact
 proc sd {name k group net} {
-    set d $::dev($name)
-    set x [expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d p]}]
-    set edge [expr {[dict get $d w] / 2.0 - 0.16}]
-    if {[dict get $d flip]} { set edge [expr {-$edge}] }
-    stub $x [expr {[dict get $d y] + $edge}] $group $net
+    dict with ::dev($name) {}
+    stub [expr {$x + ($k - $nf / 2.0) * $p}] [expr {$y + ($flip ? -1 : 1) * ($w / 2.0 - 0.16)}] $group $net
 }
 
 proc gate {name f group net} {
-    set d $::dev($name)
-    set x [expr {[dict get $d x] + ($f + 0.5 - [dict get $d nf] / 2.0) * [dict get $d p]}]
-    set edge [expr {[dict get $d w] / 2.0 + [dict get $d bar] + 0.16}]
-    if {![dict get $d flip]} { set edge [expr {-$edge}] }
-    stub $x [expr {[dict get $d y] + $edge}] $group $net
+    dict with ::dev($name) {}
+    stub [expr {$x + ($f + 0.5 - $nf / 2.0) * $p}] [expr {$y - ($flip ? -1 : 1) * ($w / 2.0 + $bar + 0.16)}] $group $net
 }
 
 # tap ring strap on side -1 (left) or 1 (right), by default towards the gate side
 proc strap {name side group net {sign 0}} {
-    set d $::dev($name)
-    set x [expr {[dict get $d x] + $side * ([dict get $d xo] - 0.085)}]
-    set yo [dict get $d yo]
-    if {$sign == 0} { set sign [expr {[dict get $d flip] ? 1 : -1}] }
-    set yc [expr {[dict get $d y] + $sign * ($yo - 0.4)}]
-    set yv [expr {[dict get $d y] + $sign * ($yo + 0.5)}]
-    tapcon $x $yc
-    rect metal1 [expr {$x - 0.145}] $yc [expr {$x + 0.145}] $yv
-    stub $x $yv $group $net
+    dict with ::dev($name) {}
+    if {$sign == 0} { set sign [expr {$flip ? 1 : -1}] }
+    set xs [expr {$x + $side * ($xo - 0.085)}]
+    set yc [expr {$y + $sign * ($yo - 0.4)}]
+    set yv [expr {$y + $sign * ($yo + 0.5)}]
+    tapcon $xs $yc
+    rect metal1 [expr {$xs - 0.145}] $yc [expr {$xs + 0.145}] $yv
+    stub $xs $yv $group $net
 }
 
 # a device with every strip, gate and its left strap wired
@@ -251,36 +231,36 @@ proc dummies {units net} {
 # (tapside -1) or top edge; returns the tap's y
 proc island {x1 y1 x2 y2 strips tapside} {
     rect dnwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     rect pwell [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 1.5}] [expr {$y2 - 1.5}]
-    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y1 + 1.5}]
-    rect nwell [expr {$x1 - 0.5}] [expr {$y2 - 1.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x1 + 1.5}] [expr {$y2 + 0.5}]
-    rect nwell [expr {$x2 - 1.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     foreach xs $strips { rect nwell [expr {$xs - 0.5}] $y1 [expr {$xs + 0.5}] $y2 }
     set yt [expr {$tapside < 0 ? $y1 + 0.5 : $y2 - 0.5}]
-    rect nsd [expr {$x1 + 0.2}] [expr {$yt - 0.25}] [expr {$x2 - 0.2}] [expr {$yt + 0.25}]
-    rect nsc [expr {$x1 + 0.4}] [expr {$yt - 0.085}] [expr {$x2 - 0.4}] [expr {$yt + 0.085}]
-    rect locali [expr {$x1 + 0.3}] [expr {$yt - 0.085}] [expr {$x2 - 0.3}] [expr {$yt + 0.085}]
-    rect mcon [expr {$x1 + 0.4}] [expr {$yt - 0.085}] [expr {$x2 - 0.4}] [expr {$yt + 0.085}]
-    rect metal1 [expr {$x1 + 0.34}] [expr {$yt - 0.145}] [expr {$x2 - 0.34}] [expr {$yt + 0.145}]
+    foreach {layer dx dy} {nsd 0.2 0.25 nsc 0.4 0.085 locali 0.3 0.085 mcon 0.4 0.085 metal1 0.34 0.145} {
+        rect $layer [expr {$x1 + $dx}] [expr {$yt - $dy}] [expr {$x2 - $dx}] [expr {$yt + $dy}]
+    }
     return $yt
 }
 
 # resistor banks: n bars of one generator cell, 0.83 um apart
 
-proc bank {name x y l n} {
+# bank with its bottom heads at y; side -1 puts its right edge at x, 1 its
+# left edge, 0 its centre
+proc bank {name x y l n {side 0}} {
+    set y [expr {$y + $l / 2.0 + 1.6}]
+    lassign [place $name res_high_po_0p35 $x $y l $l nx $n guard 1] hw
+    set x [expr {$x + $side * $hw}]
+    centre $name $x $y
     set ::bank($name) [dict create x $x y $y l $l n $n]
-    place $name res_high_po_0p35 $x $y l $l nx $n guard 1
 }
 
 proc barx {name k} {
-    set d $::bank($name)
-    return [expr {[dict get $d x] + ($k - ([dict get $d n] - 1) / 2.0) * 0.83}]
+    dict with ::bank($name) {}
+    return [expr {$x + ($k - ($n - 1) / 2.0) * 0.83}]
 }
 
 proc heady {name end} {
-    set d $::bank($name)
-    return [expr {[dict get $d y] + $end * ([dict get $d l] / 2.0 + 1.6)}]
+    dict with ::bank($name) {}
+    return [expr {$y + $end * ($l / 2.0 + 1.6)}]
 }
 
 proc head {name k end group net} { stub [barx $name $k] [heady $name $end] $group $net }
@@ -423,7 +403,7 @@ set ota_box [bounds]
 # sits in its own p-well above them.
 
 set y_ct [expr {$y_ota + 0.4}]
-set ct_slots {{BO1 BO2} EN VDD VCM N1 VSS N2 TAP REL}
+set ct_slots {{BO1 BO2} EN REL VCM N1 VSS N2 VDD TAP}
 set y_side [expr {$y_ct + 0.4 + [llength $ct_slots] * 0.8 + 0.6}]
 set x_follower 99.0
 
@@ -523,12 +503,8 @@ set rs_bars [expr {2 * $rs_n + 2}]
 set rpb_bars [expr {2 * $rpb_n + 2}]
 set y_hb [expr {$y_pi - max($rs_l, $rpb_l) - 5.7}]
 set y [expr {$y_hb + max($rs_l, $rpb_l) + 3.2}]
-lassign [place rs res_high_po_0p35 0 0 l $rs_l nx $rs_bars guard 1] hw
-centre rs [expr {-0.75 - $hw}] [expr {$y_hb + 1.6 + $rs_l / 2.0}]
-set ::bank(rs) [dict create x [expr {-0.75 - $hw}] y [expr {$y_hb + 1.6 + $rs_l / 2.0}] l $rs_l n $rs_bars]
-lassign [place rpb res_high_po_0p35 0 0 l $rpb_l nx $rpb_bars guard 1] hw
-centre rpb [expr {0.75 + $hw}] [expr {$y_hb + 1.6 + $rpb_l / 2.0}]
-set ::bank(rpb) [dict create x [expr {0.75 + $hw}] y [expr {$y_hb + 1.6 + $rpb_l / 2.0}] l $rpb_l n $rpb_bars]
+bank rs -0.75 $y_hb $rs_l $rs_bars -1
+bank rpb 0.75 $y_hb $rpb_l $rpb_bars 1
 
 set chains {}
 set slots [dict create -1 {{} {}} 1 {{} {}}]
@@ -663,7 +639,7 @@ foreach side {1 2} bus [list $bus1 $bus2] {
 lassign $r_segment r_l r_n r_tap
 set r_bars [expr {$r_n + 2}]
 set r_x -168.0
-bank r $r_x [expr {$y_side + $r_l / 2.0 + 1.6}] $r_l $r_bars
+bank r $r_x $y_side $r_l $r_bars
 for {set k 1} {$k < $r_n} {incr k} { link r $k [expr {$k % 2 ? 1 : -1}] }
 head r 1 -1 ct N1
 head r $r_tap -1 ct TAP
@@ -722,8 +698,8 @@ set y_row [expr {$y + $yo + 0.75}]
 group pk.s [expr {$y_row + $yo + 0.3}] {VREF N2}
 set x [row switch 110.0 $y_row {{XMPARK REL VREF N2}} pk.s pk.g VDD]
 rect nwell 109.6 [expr {$y_row - $yo - 0.4}] [expr {$x + 0.4}] [expr {$y_row + $yo + 0.4}]
-spine REL 94.5 {pk.g ct}
-spine VDD 95.4 {pk.g ct}
+spine VDD 94.5 {pk.g ct}
+spine REL 95.4 {pk.g ct}
 touch pk.s N2 $bus2
 via3 $bus2 $::track(pk.s,N2)
 touch pk.s VREF [expr {$x + 2.0}]
@@ -736,9 +712,9 @@ foreach net {VDD VSS VCM VREF N1 N2 W1 W2 BO1 BF1 BO2 BF2 ITAIL EN REL} {
     switch -glob $net {
         W? { lassign [at follower OUT [string index $net 1]] x y }
         BF? { lassign [at follower BIAS [string index $net 2]] x y }
-        VREF { set x [lindex $::span(pk.s,VREF) 1]; set y $::track(pk.s,VREF) }
-        ITAIL { set x [lindex $::span(ng.g0,ITAIL) 0]; set y $::track(ng.g0,ITAIL) }
-        default { set x [lindex $::span(ct,$net) 0]; set y $::track(ct,$net) }
+        VREF { set x [lindex [ends pk.s,VREF] 1]; set y $::track(pk.s,VREF) }
+        ITAIL { set x [lindex [ends ng.g0,ITAIL] 0]; set y $::track(ng.g0,ITAIL) }
+        default { set x [lindex [ends ct,$net] 0]; set y $::track(ct,$net) }
     }
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $net c metal3
