@@ -34,7 +34,7 @@ set r_segment {202 16 14}
 
 # capacitor array: unit size, pitch, top-plate coverage, node 2 matching units
 set mim 25
-set mim_pitch {27.5 32.4}
+set mim_pitch {27.5 35.6}
 set cd_size 5
 
 drc off
@@ -557,7 +557,7 @@ foreach side {1 2} {
 # C1 (A) and C2 (B) common-centroid in the inner 4 x 4, a ring of dummies with
 # both plates on VSS, bottom plates on one metal3 sheet. Node 1 collects in the
 # even gaps between rows and leaves on the left, node 2 in the odd gaps and
-# leaves on the right. The gaps are wide enough that every bus keeps 3.1 um
+# leaves on the right. The gaps are wide enough that every bus keeps 4.7 um
 # from the other node's top plates, because Magic extracts no coupling from a
 # top plate's edge.
 
