@@ -44,14 +44,11 @@ snap internal
 cellname rename (UNNAMED) core
 
 # drawing primitives, coordinates in um
-
 proc u {x} { return [expr {int(round($x * 200.0))}] }
-
 proc rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
 }
-
 proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
 proc via1 {x y} { square metal1 $x $y 0.16; square metal2 $x $y 0.16; square via1 $x $y 0.13 }
 proc via2 {x y} { square metal2 $x $y 0.2; square metal3 $x $y 0.2; square via2 $x $y 0.14 }
@@ -71,7 +68,7 @@ proc bounds {} {
     return $b
 }
 
-# centres a placed cell at (x, y) and returns the half extents of its box
+# placed cell to (x, y); returns its box's half extents
 proc centre {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -101,13 +98,13 @@ proc ring {kind} {
     return $::ring($kind)
 }
 
-# a row's centre line above a channel that ends at y, and the start of the channel above it
+# centre line of a row above a channel ending at y, and the next channel's start
 proc band {kind y} {
     set yo [lindex [ring $kind] 1]
     return [list [expr {$y + $yo + 0.75}] [expr {$y + 2 * $yo + 1.05}]]
 }
 
-# MOS unit with its tap ring's left edge at x; returns the ring's right edge
+# MOS unit from its ring's left edge; returns the right edge
 proc mos {name kind x y {flip 0}} {
     lassign $::unit($kind) device w l nf
     lassign [ring $kind] xo yo
@@ -117,9 +114,7 @@ proc mos {name kind x y {flip 0}} {
     return [expr {$x + 2 * $xo}]
 }
 
-# tracks: a group is a channel of metal3 slots, each slot one net or several
-# that never share an x; a track is painted last over every x that touched it
-
+# tracks: metal3 slots of a channel, painted last over every x that touched them
 proc group {name y0 slots} {
     set y [expr {$y0 + 0.4}]
     foreach slot $slots {
@@ -135,7 +130,6 @@ proc touch {name net x} {
 }
 
 proc ends {key} { return [list [tcl::mathfunc::min {*}$::span($key)] [tcl::mathfunc::max {*}$::span($key)]] }
-
 proc finish {} {
     foreach key [array names ::span] {
         lassign [ends $key] lo hi
@@ -144,7 +138,7 @@ proc finish {} {
     }
 }
 
-# metal2 from a via1 at (x, y) to the net's track
+# via1 at (x, y), metal2 to the track
 proc stub {x y name net} {
     via1 $x $y
     rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $::track($name,$net)
@@ -152,7 +146,7 @@ proc stub {x y name net} {
     touch $name $net $x
 }
 
-# metal4 with a via3 at each item: a group's track of this net, group/net, or a height
+# metal4 with a via3 on each item (group, group/net or height)
 proc spine {net x items} {
     set ys {}
     foreach item $items {
@@ -170,13 +164,13 @@ proc spine {net x items} {
     rect metal4 [expr {$x - 0.22}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.22}] [tcl::mathfunc::max {*}$ys]
 }
 
-# a track end that the level above connects to
+# track end for the level above
 proc terminal {cell net name x} {
     touch $name $net $x
     set ::port($cell,$net) [list $x $::track($name,$net)]
 }
 
-# source or drain strip k, through its end away from the gate contact
+# source or drain strip k, at its end away from the gate contact
 proc sd {name k group net} {
     dict with ::dev($name) {}
     stub [expr {$x + ($k - $nf / 2.0) * $p}] [expr {$y + ($flip ? -1 : 1) * ($w / 2.0 - 0.16)}] $group $net
@@ -187,7 +181,7 @@ proc gate {name f group net} {
     stub [expr {$x + ($f + 0.5 - $nf / 2.0) * $p}] [expr {$y - ($flip ? -1 : 1) * ($w / 2.0 + $bar + 0.16)}] $group $net
 }
 
-# tap ring strap on side -1 (left) or 1 (right), by default towards the gate side
+# tap ring strap, side -1 left or 1 right, gate side by default
 proc strap {name side group net {sign 0}} {
     dict with ::dev($name) {}
     if {$sign == 0} { set sign [expr {$flip ? 1 : -1}] }
@@ -198,7 +192,7 @@ proc strap {name side group net {sign 0}} {
     stub $xs [expr {$y + $sign * ($yo + 0.5)}] $group $net
 }
 
-# a flipped multi-finger device with every strip, gate and its left strap wired
+# flipped multi-finger device, fully wired, with one spine
 proc single {name kind x y strips ggroup gatenet sgroup ring} {
     set right [mos $name $kind $x $y 1]
     set k 0
@@ -209,8 +203,7 @@ proc single {name kind x y strips ggroup gatenet sgroup ring} {
     return $right
 }
 
-# a row of single-finger units whose tap rings overlap, by default a dummy at
-# each end; a unit is {name gate source drain}
+# units {name gate source drain} with shared tap rings and end dummies
 proc row {kind x y units sgroup ggroup ring {ends 1}} {
     set name [lindex $units 0 0]
     if {$ends} { set units [concat [list [list ${name}_D0 $ring $ring $ring]] $units [list [list ${name}_D1 $ring $ring $ring]]] }
@@ -227,8 +220,7 @@ proc row {kind x y units sgroup ggroup ring {ends 1}} {
     return $right
 }
 
-# isolated p-well: deep n-well, n-well ring and strips, an n-tap along the
-# bottom (tapside -1) or top edge; returns the tap's y
+# isolated p-well with an n-tap along its bottom (-1) or top; returns the tap's y
 proc island {x1 y1 x2 y2 strips tapside} {
     rect dnwell $x1 $y1 $x2 $y2
     rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
@@ -241,8 +233,7 @@ proc island {x1 y1 x2 y2 strips tapside} {
     return $yt
 }
 
-# resistor bank of n bars 0.83 um apart, bottom heads at y; side -1 puts
-# its right edge at x, 1 its left edge, 0 its centre
+# resistor bank from its bottom heads; x is its right edge (side -1), left edge (1) or centre
 proc bank {name x y l n {side 0}} {
     set y [expr {$y + $l / 2.0 + 1.6}]
     lassign [place $name res_high_po_0p35 $x $y l $l nx $n guard 1] hw
@@ -260,7 +251,7 @@ proc link {name k end} {
     rect metal1 [expr {[barx $name $k] - 0.125}] [expr {$y - 0.3}] [expr {[barx $name [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
 }
 
-# end bars are dummies with both heads on the bank's tap ring
+# end bars tied to the tap ring
 proc tiebars {name} {
     foreach k [list 0 [expr {[dict get $::bank($name) n] - 1}]] side {-1 1} {
         set x [barx $name $k]
@@ -273,8 +264,7 @@ proc tiebars {name} {
 }
 
 # ---------------------------------------------------------------- OTA
-# Drawn once as OTA2, right of the axis with its inner edge at x_in, and
-# placed mirrored as OTA1. The pair row sits on top next to the axis and
+# Drawn as OTA2, right of the axis, and placed mirrored as OTA1. The pair row
 # shares one channel with the PFET row under it, so fold and Z stay local.
 
 set x_in 23.5
@@ -366,7 +356,7 @@ foreach {net groups} {VSS {g1 m1 m2 pi ct_o} BIAS {g1 m1 ct_o} VDD {m2 pi pi/VDD
     set x [expr {$x + 0.9}]
 }
 
-# ports: risers into the core channel, and the resistor bank's spines
+# ports
 foreach {net group dx} {P ct_o 6.0 N ct_o 8.0 BIAS ct_o 12.0 EN m2 14.0 VDD pi 16.1 Z pi 17.0 VSS pi 17.9} {
     terminal ota $net $group [expr {$x_in + $dx}]
 }
@@ -375,9 +365,7 @@ finish
 set ota_box [bounds]
 
 # ---------------------------------------------------------------- follower
-# Drawn once as follower 2, right of node 2's bus, and placed mirrored as
-# follower 1. The sinks are two rows, the bias unit in the middle of the
-# first, and the follower device sits in its own p-well above them.
+# Drawn as follower 2, right of node 2's bus, and placed mirrored as follower 1.
 
 set y_ct [expr {$y_ota + 0.4}]
 set ct_slots {{BO1 BO2} EN REL VCM N1 VSS N2 VDD TAP}
@@ -402,7 +390,7 @@ set y [group fs2 $y {VSS OUT IN}]
 set x_end [row $sink_kind $x_follower $y_r1 [linsert [lrange $sinks 0 $half-1] [expr {($half + 1) / 2}] $mirror] fs fg VSS]
 row $sink_kind $x_follower $y_r2 [lrange $sinks $half end] fs2 fs VSS
 
-# follower device, body on the output
+# follower device, body on its source
 lassign [ring $f_kind] xo yo
 set nf [lindex $::unit($f_kind) 3]
 set x [expr {($x_follower + $x_end) / 2.0 - $xo}]
@@ -462,11 +450,9 @@ foreach side {1 2} nets {{P N2 N VCM Z N1 BIAS BO1} {P VCM N N1 Z N2 BIAS BO2}} 
     }
 }
 
-# ---------------------------------------------------------------- resistor bank
-# Both OTAs' Rs in one bank and their RPB in another, side by side on the
-# axis. Segments alternate ABBA (A for OTA1), dummy bars at both ends. Each
-# chain starts and ends on the top heads. Neighbouring bars of one chain are
-# joined in metal1, the others through two tracks at each end.
+# ---------------------------------------------------------------- resistor banks
+# Rs of both OTAs in one bank and RPB in another, ABBA with OTA1 on A. Each
+# chain starts and ends on the top heads.
 
 lassign $rs_segment rs_l rs_n
 lassign $rpb_segment rpb_l rpb_n
@@ -511,12 +497,10 @@ foreach side {1 2} {
 }
 
 # ---------------------------------------------------------------- capacitor array
-# C1 (A) and C2 (B) common-centroid in the inner 4 x 4, a ring of dummies with
-# both plates on VSS, bottom plates on one metal3 sheet. Node 1 collects in the
-# even gaps between rows and leaves on the left, node 2 in the odd gaps and
-# leaves on the right. The gaps are wide enough that every bus keeps 4.7 um
-# from the other node's top plates, because Magic extracts no coupling from a
-# top plate's edge.
+# C1 (A) and C2 (B) in the inner 4 x 4, dummies on VSS around them. Node 1
+# collects in the even gaps and leaves on the left, node 2 in the odd gaps.
+# The gaps keep every bus 4.7 um from the other node's top plates, because
+# Magic extracts no coupling from a top plate's edge.
 
 lassign $mim_pitch mim_x mim_y
 set pattern {ABBA BAAB BAAB ABBA}
@@ -561,13 +545,13 @@ foreach net {N1 N2} bus [list $bus1 $bus2] top {4 3} {
     touch ct $net $bus
 }
 
-# VSS: metal3 sheet to a metal4 strip below the array, one riser down
+# VSS strip below the array
 set y_strip [expr {[cy 0] - 13.8}]
 rect metal4 [expr {[cx 0] - 13.0}] [expr {$y_strip - 0.8}] [expr {[cx 5] + 13.0}] [expr {$y_strip + 0.8}]
 for {set x [expr {[cx 0] - 12.0}]} {$x < [cx 5] + 12.0} {set x [expr {$x + 6.0}]} { via3 $x $y_strip }
 spine VSS 0 [list ct $y_strip]
 
-# node 2 matching units between the array and its bus
+# node 2 matching units
 set xcd [expr {[cx 5] + 17.43}]
 rect metal3 [expr {[cx 5] + 13.0}] [expr {[cy 2] - 4.0}] [expr {$xcd + $cd_size / 2.0 + 1.5}] [expr {[cy 3] + 4.0}]
 foreach name {XCD0 XCD1} j {2 3} {
@@ -577,7 +561,7 @@ foreach name {XCD0 XCD1} j {2 3} {
     rect metal4 [expr {$xcd - 1.5}] $ytop [expr {$bus2 + 1.0}] [expr {$ytop + 0.8}]
 }
 
-# followers' inputs straight onto the node buses
+# follower inputs onto the buses
 foreach side {1 2} bus [list $bus1 $bus2] {
     lassign [at follower IN $side] x y
     rect metal3 $x [expr {$y - 0.2}] $bus [expr {$y + 0.2}]
@@ -589,8 +573,6 @@ foreach side {1 2} bus [list $bus1 $bus2] {
 }
 
 # ---------------------------------------------------------------- loss resistor
-# Sixteen units in one bank, joined at alternate ends in metal1, a dummy bar at
-# each side. Node 1 at bar 1, the tap on the bottom link after unit fourteen.
 
 lassign $r_segment r_l r_n r_tap
 bank r -168.0 $y_side $r_l [expr {$r_n + 2}]
@@ -601,8 +583,8 @@ head r $r_n -1 ct VCM
 tiebars r
 
 # ---------------------------------------------------------------- gm3 and the switches
-# Above follower 1 and the room left for its capacitor. Their risers run in a
-# strip between follower 1 and node 1's bus, and their node 1 tracks end on it.
+# Above follower 1 and its capacitor room. The risers run between follower 1
+# and node 1's bus, and the node 1 tracks end on the bus.
 
 lassign $moscap_room room_w room_h
 set y [expr {[lindex $follower_box 3] + $room_h + 1.0}]
@@ -619,7 +601,7 @@ foreach {kind units sg gg ggslots sgslots tap} {
     if {$tap eq "VDD"} { rect nwell [expr {$x_g - 0.4}] [expr {$y_row - $yo - 0.4}] [expr {$x + 0.4}] [expr {$y_row + $yo + 0.4}] }
 }
 
-# switches: hold of node 1 at VCM here, park of node 2 at VREF above follower 2
+# node 1 hold and node 2 park
 set yo [lindex [ring switch] 1]
 foreach {name x y0 g s d} [list XMHOLD -120.0 [expr {$y + 1.0}] REL VCM N1 \
         XMPARK 110.0 [expr {[lindex $follower_box 3] + $room_h + 1.0}] REL VREF N2] {
