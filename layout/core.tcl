@@ -26,7 +26,8 @@ set follower_units {
     MS fsink  15 BIAS VSS OUT
     MF follow  1 IN   OUT VDD
 }
-set moscap_room {40 40}
+# room above each follower for its MOS capacitor (um2)
+set moscap_area 1500
 
 # resistors: segment length and count per OTA; R's segment, count and tap
 set rs_segment {29.6 8}
@@ -586,8 +587,9 @@ tiebars r
 # Above follower 1 and its capacitor room. The risers run between follower 1
 # and node 1's bus, and the node 1 tracks end on the bus.
 
-lassign $moscap_room room_w room_h
-set y [expr {[lindex $follower_box 3] + $room_h + 1.0}]
+lassign $follower_box x1 y1 x2 y2
+set y_room [expr {$y2 + ceil($moscap_area / ($x2 - $x1)) + 1.0}]
+set y $y_room
 set x_g -150.0
 foreach {kind units sg gg ggslots sgslots tap} {
     g3tail {{M6A ITAIL VSS tail} {M5 ITAIL VSS ITAIL} {M6B ITAIL VSS tail}} ng.s0 ng.g0 {ITAIL VSS} {VSS ITAIL tail} VSS
@@ -604,7 +606,7 @@ foreach {kind units sg gg ggslots sgslots tap} {
 # node 1 hold and node 2 park
 set yo [lindex [ring switch] 1]
 foreach {name x y0 g s d} [list XMHOLD -120.0 [expr {$y + 1.0}] REL VCM N1 \
-        XMPARK 110.0 [expr {[lindex $follower_box 3] + $room_h + 1.0}] REL VREF N2] {
+        XMPARK 110.0 $y_room REL VREF N2] {
     lassign [band switch [group $name.g $y0 [list $g VDD]]] y_row y
     group $name.s $y [list $s $d]
     set xr [row switch $x $y_row [list [list $name $g $s $d]] $name.s $name.g VDD 0]
