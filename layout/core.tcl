@@ -279,16 +279,16 @@ lassign [ring pair] xo_i yo_i
 # shared channel reach gets a track on each side (suffix u for the upper).
 set y [group g1 0 {VSS BIAS}]
 lassign [band nsink $y] y_n1 y
-set y [group m1 $y {zx tp tn pcas BIAS VSS}]
+set y [group m1 $y {zx tp tn nbx BIAS VSS}]
 lassign [band nsink $y] y_n2 y
-set y [group m2 $y {VSS zx tp tn pcas pb EN VDD}]
+set y [group m2 $y {VSS zx tp tn nbx pcas pb EN VDD}]
 lassign [band psource $y] y_p y
-set y_pi [group pi $y {pbx ncx pb ncas fold VDD Z VSS Zu VDDu foldu ncasu zx tp tn sn sp ncm}]
+set y_pi [group pi $y {pbx ncx pb ncas fold VDD Z VSS Zu VDDu foldu ncasu zx tp tn sn sp ncm nbx pcas}]
 set y_i [expr {$y_pi + $yo_i + 2.33}]
 set y_ota [group ct_o [expr {$y_i + $yo_i + 3.08}] {VSS BIAS ncas ncm N P}]
 
 # sinks, tails and bias mirrors in two rows
-set kinds {S {BIAS VSS zx} B {BIAS VSS pcas} P {BIAS VSS tp} N {BIAS VSS tn} M {BIAS VSS BIAS} D {VSS VSS VSS}}
+set kinds {S {BIAS VSS zx} B {BIAS VSS nbx} P {BIAS VSS tp} N {BIAS VSS tn} M {BIAS VSS BIAS} D {VSS VSS VSS}}
 foreach order {SBPNNPPNMS SBNPPNNPSD} y_row [list $y_n1 $y_n2] sgroup {m1 m2} ggroup {g1 m1} r {1 2} {
     set units {}
     foreach c [split $order ""] { lappend units [list N${r}_[llength $units] {*}[dict get $kinds $c]] }
@@ -337,10 +337,11 @@ foreach name {M1A M1B} { stub [expr {[dict get $::dev($name) x] + 0.645}] $yt pi
 spine fold [expr {$x_in + 10.0}] {pi pi/foldu}
 spine Z [expr {$x_in + 17.0}] {pi pi/Zu}
 
-# split tail cascodes, output sink cascode and its bias diodes, each with a spine
-array set spines {KP {tp {m1 m2 pi}} KN {tn {m1 m2 pi}} MNC {zx {m1 m2 pi}} MND2 {ncm {pi ct_o}} MND1 {ncas {pi pi/ncasu ct_o}}}
+# split tail cascodes, the reference units' copy of them, output sink cascode and its bias diodes, each with a spine
+array set spines {KP {tp {m1 m2 pi}} KN {tn {m1 m2 pi}} KB {nbx {m1 m2 pi}} MNC {zx {m1 m2 pi}} MND2 {ncm {pi ct_o}} MND1 {ncas {pi pi/ncasu ct_o}}}
 set x [single KP tailc [expr {$x2 + 1.5}] $y_i {tp sp tp} ct_o BIAS pi VSS]
 set x [single KN tailc [expr {$x + 0.6}] $y_i {tn sn tn} ct_o BIAS pi VSS]
+set x [single KB pair [expr {$x + 0.6}] $y_i {nbx pcas} ct_o BIAS pi VSS]
 set x [single MNC ncasc [expr {$x + 0.6}] $y_i {zx Zu} ct_o ncas pi VSS]
 set x [single MND2 ndiode [expr {$x + 0.6}] $y_i {VSS ncm} ct_o ncm pi VSS]
 
@@ -352,7 +353,7 @@ set yt [island $x1 [expr {$y_i - $yo - 2.28}] [expr {$x + 2.28}] [expr {$y_i + $
 stub [expr {$x1 + 1.0}] $yt pi VDDu
 
 set x [expr {$x_out + 1.0}]
-foreach {net groups} {VSS {g1 m1 m2 pi ct_o} BIAS {g1 m1 ct_o} VDD {m2 pi pi/VDDu} pb {m2 pi} pcas {m1 m2}} {
+foreach {net groups} {VSS {g1 m1 m2 pi ct_o} BIAS {g1 m1 ct_o} VDD {m2 pi pi/VDDu} pb {m2 pi} pcas {m2 pi}} {
     spine $net $x $groups
     set x [expr {$x + 0.9}]
 }
