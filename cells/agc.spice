@@ -23,14 +23,18 @@ XMSV DT VR SV VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMSG VDD G1 SG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS SV SG VSS sky130_fd_pr__res_high_po w=0.35 l=862 $ 0.8 MOhm
 
-* ITAIL mirror
+* ITAIL mirror, passed on from EN
+* gm3 stays off until EN, because while node 2 is parked nothing but R and the
+* hold switch sets node 1's DC level, and gm3 at its preset would run it away.
 XMDT DT DT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIT ITAIL DT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIT ITS DT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMITS ITAIL ENB ITS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* reference VR, on while EN is low so the preset needs no bias
-XMA1 VA1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, about 180 nA
-XMA2 VA2 VSS VA1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMA3 VR VSS VA2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reference VR, four copies of the PC diode (200 nA), so it follows the bias input and not the supply
+XMA1 VR PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA2 VR PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA3 VR PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA4 VR PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR1 VR VR VM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode stack sinks hard when C_z pushes VR up
 XMR2 VM VM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -78,6 +82,12 @@ XCI G1 VR sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, sets the share of IN at
 * follower on IN drives C_z, so the detector hold node sees only a gate
 XMFO VDD FG ZP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS ZP VM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the VR current
+
+* start-up sink on ZP until the follower input lets go of REF
+* VR and G1 rise from VSS when the bias comes up and lift ZP through C_z, and
+* the follower's own 100 nA sink would need about 60 us to bring it back.
+XMFK ZP VM ZK VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMFS
+XMFKS ZK PREA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower input: REF during preset, IN after; REF opens before IN closes
 XTRN FG PREA REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

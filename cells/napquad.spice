@@ -1,12 +1,15 @@
 * napquad: quadrature oscillator with amplitude control
 .subckt napquad VDD VSS EN IREF VCM VREF VO1 VO2
 
-Xbias VDD VSS IREF EN BO1 BF1 BO2 BF2 BDET BAGC bias
-Xcore VDD VSS VCM VREF N1 N2 VO1 VO2 BO1 BF1 BO2 BF2 ITAIL EN EN core
+* supply-good hold: ENI turns the blocks on, REL follows once the followers are up
+Xpor VDD VSS EN VCM BAGC ENI REL BO1 BO2 BO1_OUT BO2_OUT poweron
 
-* amplitude loop
-Xdet VDD VSS VO1 VCM VREF DET DETREF BDET EN peakdet
-Xagc VDD VSS DET DETREF ITAIL BAGC EN agc
+Xbias VDD VSS IREF ENI BO1 BF1 BO2 BF2 BDET BAGC bias
+Xcore VDD VSS VCM VREF N1 N2 VO1 VO2 BO1_OUT BF1 BO2_OUT BF2 ITAIL ENI REL core
+
+* amplitude loop, released with the park so the detector never sees the followers start
+Xdet VDD VSS VO1 VCM VREF DET DETREF BDET REL peakdet
+Xagc VDD VSS DET DETREF ITAIL BAGC REL agc
 
 * VO2 dummy: the detector's input coupling network, so both outputs see the same load
 XCDUM DUMMY VO2 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
@@ -14,4 +17,5 @@ XRD1 DUMMY DUMMY_1 VSS sky130_fd_pr__res_high_po w=0.35 l=1255
 XRD2 DUMMY_1 DUMMY_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1255
 XRD3 DUMMY_2 DUMMY_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1255
 XRD4 DUMMY_3 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1255
+XMDH DUMMY REL VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ the detector's coupling hold, copied
 .ends napquad

@@ -21,6 +21,7 @@ XRB2 coupled_1 coupled_2 VSS sky130_fd_pr__res_high_po w=0.35 l=1255 $ same as X
 XRB3 coupled_2 coupled_3 VSS sky130_fd_pr__res_high_po w=0.35 l=1255 $ same as XRB1
 XRB4 coupled_3 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1255 $ same as XRB1
 Cw_coupled coupled VSS 5f
+XMHC coupled EN VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds the coupling node while the followers start; long L for small off leakage
 
 * detector OTA, 400 nA tail
 XMT1 tail_det BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 as=3.71 ad=3.71 ps=26.18 pd=26.18 $ 1.6 of XMB
