@@ -3,22 +3,26 @@ napquad agc control range with fixed detector levels
 .param cmlo=0.5 cmhi=1.3
 
 * supplies, bias block and enable
+* The bias block comes up 120 us before the AGC's EN, as it does in the IP, where
+* the AGC is enabled with REL.
 VDDB vddb 0 {vdd}
 IREF vddb iref {iref}
 RIREF vddb iref 100meg
 VEN enp 0 pwl(0 0 10u 0 10.01u {vdd})
-REN enp en 1k
-XBIAS1 vddb 0 iref en bl1 bl2 bh1 bh2 bx1 bx2 bias
+REN enp enb 1k
+XBIAS1 vddb 0 iref enb bl1 bl2 bh1 bh2 bx1 bx2 bias
+VENA enap 0 pwl(0 0 130u 0 130.01u {vdd})
+RENA enap en 1k
 XBX1 bx1 bx1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBX2 bx2 bx2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* detector levels: balanced until 200 us, then IN 200 mV below or above REF
+* detector levels: balanced until 300 us, then IN 200 mV below or above REF
 VREFLO reflo 0 {cmlo}
 VREFHI refhi 0 {cmhi}
-VINL1 inl1 0 pwl(0 {cmlo} 200u {cmlo} 201u {cmlo-0.2})
-VINL2 inl2 0 pwl(0 {cmlo} 200u {cmlo} 201u {cmlo+0.2})
-VINH1 inh1 0 pwl(0 {cmhi} 200u {cmhi} 201u {cmhi-0.2})
-VINH2 inh2 0 pwl(0 {cmhi} 200u {cmhi} 201u {cmhi+0.2})
+VINL1 inl1 0 pwl(0 {cmlo} 300u {cmlo} 301u {cmlo-0.2})
+VINL2 inl2 0 pwl(0 {cmlo} 300u {cmlo} 301u {cmlo+0.2})
+VINH1 inh1 0 pwl(0 {cmhi} 300u {cmhi} 301u {cmhi-0.2})
+VINH2 inh2 0 pwl(0 {cmhi} 300u {cmhi} 301u {cmhi+0.2})
 
 * four copies, detector near each end of its range, each into a negres-like diode
 VDDL1 vddl1 0 {vdd}
@@ -45,8 +49,8 @@ save i(vtl1) i(vtl2) i(vth1) i(vth2) i(vddl1) i(vbl1)
 tran 0.5u 2.5m
 
 * preset, before the release timer
-meas tran presetlo find i(vtl1) at=18u
-meas tran presethi find i(vth1) at=18u
+meas tran presetlo find i(vtl1) at=138u
+meas tran presethi find i(vth1) at=138u
 let preset_na = 0.5*(presetlo + presethi)*1e9
 set itail_preset_na = $&preset_na
 
@@ -67,8 +71,8 @@ let top_na = top*1e9
 let bottom_na = bottom*1e9
 
 * supply current of one copy, bias input included
-meas tran iddagc avg i(vddl1) from=100u to=200u
-meas tran ibias avg i(vbl1) from=100u to=200u
+meas tran iddagc avg i(vddl1) from=200u to=300u
+meas tran ibias avg i(vbl1) from=200u to=300u
 let idd_ua = (ibias - iddagc)*1e6
 
 echo "itail_preset_na = $itail_preset_na"

@@ -84,9 +84,10 @@ XMFO VDD FG ZP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMFS ZP VM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the VR current
 
 * start-up sink on ZP until the follower input lets go of REF
-* VR and G1 rise from VSS when the bias comes up and lift ZP through C_z, and
-* the follower's own 100 nA sink would need about 60 us to bring it back.
-XMFK ZP VM ZK VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times XMFS
+* VR and G1 rise from VSS when the bias comes up and lift ZP through C_z. The
+* follower's own sink follows the VR diodes, which carry little while C_z charges,
+* so this one is a fixed 400 nA from the bias input.
+XMFK ZP BIAS ZK VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight bias units wide
 XMFKS ZK PREA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower input: REF during preset, IN after; REF opens before IN closes
@@ -96,8 +97,8 @@ XTIN FG PREBB IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XTIP FG PREB IN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * preset: G1 held at VR until IN is taken
-XMS1N G1 PREB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS1P G1 PREBB VR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the NFET alone is off near 1 V at ss_cold
+XMS1N G1 PREB VR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, because C_z now charges through it after every enable
+XMS1P G1 PREBB VR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the NFET alone is off near 1 V at ss_cold
 
 * release timer, TM ramps from EN and releases about 40 us later
 XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

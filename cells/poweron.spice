@@ -61,7 +61,7 @@ XMEIN ENI enib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * The ramp is discharged by six units of the AGC's bias input in series (about
 * 8 nA), so REL cannot rise before the bias block is up. The delay, about 110 us,
 * lets the AGC's reference charge its 20 pF zero capacitor before the loop starts.
-XMTP ramp ENI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so the ramp is held high from a low supply
+XMTP ramp ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not lvt, whose off leakage at ff_hot is comparable to the 8 nA ramp current
 XMTN1 ramp BIAS rt1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN2 rt1 BIAS rt2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN3 rt2 BIAS rt3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
