@@ -13,10 +13,10 @@ napquad is a 50 kHz quadrature sine source on SKY130 for the bioimpedance front 
              |   follower 1: node 1 --> VO1          follower 2: node 2 --> VO2      |
              +----------------------------------------------------------------------+
   VO1 --> peakdet (VO1 peak against VREF - VCM) --> agc (integrator, zero, clamps) --> ITAIL of gm3
-  IREF --> bias (six 250 nA outputs)        EN --> bias on, agc preset released, node 2 released
+  IREF --> bias (six 250 nA outputs)        EN --> poweron (VDD above 1.57 V) --> ENI: bias on --> REL: node 2 released, OTAs, gm3 and detector on
 ```
 
-While EN is low, node 2 is held at VREF and gm3 is preset to about 1.5/R, so the loop starts at the target amplitude without a noise kick and settles in under 0.5 ms.
+While EN is low, node 2 is held at VREF and node 1 at VCM, and everything but the followers is off. A supply-good hold waits for EN and for VDD above about 1.57 V, turns the bias on, and about 110 µs later releases the nodes with gm3 preset to about 1.5/R, so the loop starts at the target amplitude without a noise kick, also when EN is tied to VDD.
 
 ## Results
 
@@ -182,7 +182,7 @@ The crossings are corners that pair the passives against temperature, supply and
 
 | Path | What it holds |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: `ota_deg`, `follower`, `vdba`, `negres`, `core`, `peakdet`, `agc`, `bias`, `napquad` |
+| `cells/` | one SPICE subcircuit per block: `ota_deg`, `follower`, `vdba`, `negres`, `core`, `peakdet`, `agc`, `bias`, `poweron`, `napquad` |
 | `layout/` | the core's Magic Tcl script and the script that plots it |
 | `benches/` | ngspice decks, one per bench, and `harness.spice` with the pin conditions above |
 | `napquad_meas/` | the Python measurements run after each whole-circuit deck, and the model bench |

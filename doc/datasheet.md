@@ -8,7 +8,7 @@ napquad delivers two 200 mV peak sines at about 50 kHz, VO2 leading VO1 by 90°,
 |---|---|---|
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | 0 V |
-| EN | input | high runs the oscillator; low parks it and stops its bias |
+| EN | input | high runs the oscillator once VDD has passed the power-on threshold; low parks it and stops its bias |
 | IREF | input | 1 µA sunk into the bias block's diode-connected NFET |
 | VCM | input | common mode of both outputs' swing, 1.0 V |
 | VREF | input | amplitude reference, the peak amplitude of VO1 is VREF − VCM |
@@ -39,9 +39,21 @@ The oscillator is two integrators in a loop. OTA 1 drives node 1 with +Gm1·v2 a
 
 and each Gm is set by its degeneration resistor Rs, as Gm = (2/Rs)·x/(1 + x) with x = gm·Rs/2 of the input pair (about 3 here). The resistor R loads node 1 and gm3 cancels it. Oscillation holds at gm3·R = 1, and gm3 does not enter f0, so the amplitude loop trims gm3's tail and leaves the frequency alone.
 
-While EN is low, a long-channel switch holds node 2 at VREF, R holds node 1 at VCM, the detector is reset and the AGC holds gm3's tail at its preset of about 150 nA. When EN rises, the bias comes up within 2 µs, node 2 is released, and the loop starts from the target amplitude without needing noise to start. The AGC lets go of its preset about 40 µs later. At tt the amplitude then overshoots to about 250 mV and settles from above, as the start-up plot below shows.
+While EN is low, a long-channel switch holds node 2 at VREF, a second one holds node 1 at VCM, the detector is reset and the bias block, the detector and the AGC are off. EN may rise after VDD or be tied to it. A supply-good hold (`cells/poweron.spice`) raises the internal enable ENI once EN is high and VDD has passed its threshold. ENI turns on the bias block and the followers' bias. About 110 µs later the hold raises REL, which opens both switches, starts the OTAs and gm3 at the AGC's preset of about 150 nA, releases the detector and starts the AGC's own 40 µs timer for the preset. The delay lets the AGC's reference charge its 20 pF zero capacitor, which is empty after every enable. The loop therefore starts from the target amplitude without needing noise to start, whichever way it was powered. At tt the amplitude then overshoots to about 260 mV and settles from above, as the start-up plot below shows.
 
-With EN low, napquad still draws about 15.5 µA at tt, because the followers stay on through their 100 kΩ loads (VO1 rests near 0.62 V and VO2 near 0.81 V). The standby bench (`benches/standby.sp`) run by `signoff sim signoff/napquad.toml standby --corner tt` at commit bd0c2ea on 2026-12-25 gave 15.53 µA, of which 14.33 µA flow into the two loads. A system that needs less in standby must disconnect the loads or pull the outputs low outside napquad.
+| Power-on hold, schematic | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| VDD at which ENI rises, slow ramp | 1.572 | 1.572 | 1.571 | V |
+| VDD at which ENI falls again | 1.533 | 1.534 | 1.532 | V |
+| ENI to REL | 112 | 126 | 98 | µs |
+| Hold current, EN high | 0.58 | 0.50 | 0.66 | µA |
+| Hold current, EN low | 0.04 | 0.03 | 1.3 | nA |
+| Settling from VDD at 95 %, 20 µs ramp, EN tied to VDD | 0.578 | 0.612 | 0.534 | ms |
+| Settling from VDD at 95 %, 1 ms ramp, EN tied to VDD | 0.500 | 0.582 | 0.433 | ms |
+
+The threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio against VCM, so it hardly moves over the corners. VCM must therefore be present before VDD reaches about 1.5 V. The oscillator meets its rows at 1.55 V at tt and ss_cold, below the threshold. The figures above were run with `signoff sim` on the poweron and powerup benches at commit a310657 and later on 2026-12-25, with the core as its schematic.
+
+With EN low, napquad draws 14.3 µA at tt, all of it into the two 100 kΩ loads, because today's followers stay biased by their loads (VO1 rests near 0.62 V and VO2 near 0.81 V). Without the loads the IP draws 0.33 nA at tt and 3.8 nA at ff_hot. The standby bench takes IREF from a supply of its own, so neither figure holds the reference's current. The followers that turn off with EN low will remove the load current.
 
 ![VO1 and VO2 after EN rises, tt](plots/startup.png)
 
@@ -120,6 +132,7 @@ The whole-circuit figures are measured on VO1 and VO2 over the whole cycles of V
 | Amplitude ratio | 20·log10 of VO1's fundamental over VO2's |
 | THD | harmonics 2 to 10 of VO1 against its fundamental |
 | Settling | time from EN's edge after which every cycle amplitude of VO1 stays within ±5 % of the mean of the last ten cycles |
+| Power-up settling | the same, counted from the time at which VDD reaches 95 % of its final value, with EN tied to VDD through 1 kΩ |
 | Supply current | mean current from VDD, loads included |
 | Quadrature cycles | cycles with a VO1 amplitude of 160 to 240 mV whose VO2 crossing lies 90 ± 10° from VO1's |
 | Overshoot | (peak envelope − final)/(final − initial)·100 after VREF steps by +20 mV, so it is relative to the step |
