@@ -83,7 +83,7 @@ XMR4N REL enib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 
 * OTA bias, passed on at REL
 * The park and hold switches cannot sink an OTA's output current, so the OTAs
-* start with the release, as they did from EN before the hold was added.
+* start at the moment the nodes are let go.
 XMO1 BO1_OUT REL BO1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 BO2_OUT REL BO2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
