@@ -51,7 +51,7 @@ While EN is low, a long-channel switch holds node 2 at VREF, a second one holds 
 | Settling from VDD at 95 %, 20 µs ramp, EN tied to VDD | 0.578 | 0.612 | 0.534 | ms |
 | Settling from VDD at 95 %, 1 ms ramp, EN tied to VDD | 0.500 | 0.582 | 0.433 | ms |
 
-The threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio against VCM, so it hardly moves over the corners. VCM must therefore be present before VDD reaches about 1.5 V. The oscillator meets its rows at 1.55 V at tt and ss_cold, below the threshold. The figures above come from `signoff sim` on the poweron and powerup benches at commit 8087429 on 2026-12-25, with the core as its schematic.
+The threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio against VCM, so it hardly moves over the corners. VCM must therefore be present before VDD reaches about 1.5 V. Without the hold the oscillator meets its rows at 1.55 V at tt and ss_cold, and with it at 1.6 V, just above the threshold. The figures above come from `signoff sim` on the poweron and powerup benches at commit 8087429 on 2026-12-25, with the core as its schematic.
 
 With EN low, napquad draws 14.3 µA at tt, all of it into the two 100 kΩ loads, because today's followers stay biased by their loads (VO1 rests near 0.62 V and VO2 near 0.81 V). Without the loads the IP draws 0.33 nA at tt and 3.8 nA at ff_hot. The standby bench takes IREF from a supply of its own, so neither figure holds the reference's current. The followers that turn off with EN low will remove the load current.
 
