@@ -18,7 +18,7 @@ END = "<!-- characteristics: end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # benches that instantiate the core, which every configuration simulates as extracted
-WHOLE_CIRCUIT = {"osc", "ratio", "agc", "reenable", "standby", "powerup"}
+WHOLE_CIRCUIT = {"osc", "ratio", "agc", "reenable", "standby", "powerup", "supply"}
 
 
 def read_config(path):
