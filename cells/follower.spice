@@ -44,7 +44,7 @@ XMO0 OUT X SO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XMO1 OUT X SO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMO2 OUT X SO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMO3 OUT X SO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMEO0 SO ENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMEO0 SO ENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ standard VT, stacked with MO when off
 XMEO1 SO ENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink, fifteen units (3.75 uA)
@@ -65,15 +65,15 @@ XMS13 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMS14 OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation of X
-* RZ puts a zero near the output pole, so 3.3 pF of varactor replaces the 8 to 18 pF that a bare
-* capacitor needs. CM returns part of the charge that a fast input edge takes from XC, which
-* trims the slow overshoot tail. Every extra pF at X costs THD, because its current flows in MF.
-XRZ X XC VSS sky130_fd_pr__res_high_po w=0.35 l=29.6 $ the OTA's Rs unit, about 30 kOhm
-XCX0 VDD XC VSS sky130_fd_pr__cap_var_lvt w=10 l=11 $ accumulation, gate on VDD
-XCX1 VDD XC VSS sky130_fd_pr__cap_var_lvt w=10 l=11
-XCX2 VDD XC VSS sky130_fd_pr__cap_var_lvt w=10 l=11
-XCX3 VDD XC VSS sky130_fd_pr__cap_var_lvt w=10 l=11
-XCM XC OUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF, bottom plate on OUT
+* RZ puts a zero near the output pole, so 3.2 pF of MOS capacitance holds the step overshoot where a
+* bare capacitor would need about 26 pF. CM returns part of the charge that a fast input edge takes
+* from XC, which trims the slow overshoot tail. Every extra pF at X costs THD, because its current flows in MF.
+XRZ X XC VSS sky130_fd_pr__res_high_po w=0.35 l=36 $ about 36 kOhm
+XCX0 XC VDD XC XC sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ accumulation, gate on VDD, well on XC
+XCX1 XC VDD XC XC sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCX2 XC VDD XC XC sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCX3 XC VDD XC XC sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCM XC OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bottom plate on OUT
 
 * off state: OUT at VSS, X and PG at VDD, the sink gate at VSS
 XMOFF OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
