@@ -17,17 +17,39 @@ array set unit {
     g3load  {pfet_01v8 4 4 1}
     switch  {pfet_01v8 0.42 2 1}
     fsink   {nfet_01v8 2 4 1}
-    follow  {nfet_01v8_lvt 20 1 10}
+    xsource {pfet_01v8_lvt 2 2 1}
+    follow  {nfet_01v8_lvt 10 2 6}
+    drainsw {pfet_01v8_lvt 10 2 1}
+    output  {pfet_01v8_lvt 10 1 1}
+    outsw   {pfet_01v8 10 0.5 1}
+    accum   {pfet_01v8 10 10 4}
+    nswitch {nfet_01v8 0.42 0.5 1}
+    pswitch {pfet_01v8 0.42 0.5 1}
 }
 
-# follower units: name, kind, count, gate, source, drain
-set follower_units {
-    MB fsink   1 BIAS VSS BIAS
-    MS fsink  15 BIAS VSS OUT
-    MF follow  1 IN   OUT VDD
+# follower units: gate, source, drain
+array set follower_nets {
+    MB {BIAS VSS BIAS}  MR {BIAS VSS PG}  MS {BIAS VSS OUT}
+    MPD {PG VDD PG}  MC {PG VDD X}
+    MF {IN OUT D}  MSW {ENB X D}  MO {X SO OUT}  MEO {ENB VDD SO}
+    XCX {VDD XC XC}
+    MENN {EN VSS ENB}  MOFF {ENB VSS OUT}  MBD {ENB VSS BIAS}
+    MENP {EN VDD ENB}  MXU {EN VDD X}  MGU {EN VDD PG}
 }
-# room above each follower for its MOS capacitor (um2)
-set moscap_area 1500
+
+# follower rows, bottom up: kind, ring net, units and counts
+set follower_rows {
+    {fsink VSS {MS 2 MB 1 MS 2} nswitch VSS {MENN 1 MOFF 1 MBD 1}}
+    {fsink VSS {MS 3 MR 1 MS 3}}
+    {fsink VSS {MS 5}}
+    {follow OUT {MF 1}}
+    {outsw VDD {MEO 2} output VDD {MO 4} drainsw VDD {MSW 1}}
+    {xsource VDD {MC 4 MPD 1 MC 3}}
+    {xsource VDD {MC 7} pswitch VDD {MENP 1 MXU 1 MGU 1}}
+    {accum XC {XCX 1}}
+}
+set rz_length 36
+set cm_size 22
 
 # resistors: segment length and count per OTA; R's segment, count and tap
 set rs_segment {29.6 8}
@@ -56,8 +78,12 @@ proc via2 {x y} { square metal2 $x $y 0.2; square metal3 $x $y 0.2; square via2 
 proc via3 {x y} { square metal3 $x $y 0.22; square metal4 $x $y 0.22; square via3 $x $y 0.16 }
 proc tapcon {x y} { square mcon $x $y 0.085; square metal1 $x $y 0.145 }
 
+# A cell left on disk by an earlier run is loaded with it, so clear it first.
 proc begin {cell} {
     load $cell
+    box values -2000000 -2000000 2000000 2000000
+    select area
+    delete
     array unset ::track
     array unset ::span
 }
@@ -375,44 +401,111 @@ set y_side [expr {$y_ct + 1.0 + [llength $ct_slots] * 0.8}]
 set x_follower 99.0
 
 begin follower
-set sinks {}
-foreach {name kind count g s d} $follower_units {
-    if {$s ne "VSS"} { lassign [list $name $kind $g $s $d] follower f_kind g_f s_f d_f; continue }
-    set sink_kind $kind
-    for {set i 0} {$i < $count} {incr i} { lappend sinks [list $name$i $g $s $d] }
+
+# unit lists and the nets each row sends down to its gate channel and up to its strip channel
+set rows {}
+foreach spec $follower_rows {
+    set groups {}
+    set strips {}
+    set gates {}
+    foreach {kind body names} $spec {
+        set units {}
+        foreach {name count} $names {
+            lassign $follower_nets($name) g s d
+            for {set i 0} {$i < $count} {incr i} { lappend units [list $name[expr {[incr serial($name)] - 1}] $g $s $d] }
+            lappend strips $s $d
+            lappend gates $g
+        }
+        lappend strips $body
+        lappend gates $body
+        lappend groups $kind $body $units
+    }
+    if {$kind eq "follow"} { lappend strips VDD }
+    lappend rows [list $groups [lsort -unique $strips] [lsort -unique $gates]]
 }
-set mirror [lsearch -inline -index 3 $sinks BIAS]
-set sinks [lsearch -all -inline -not -index 3 $sinks BIAS]
-set half [expr {[llength $sinks] / 2}]
-set y [group fg $y_side {VSS BIAS}]
-lassign [band $sink_kind $y] y_r1 y
-set y [group fs $y {OUT BIAS VSS}]
-lassign [band $sink_kind $y] y_r2 y
-set y [group fs2 $y {VSS OUT IN}]
-set x_end [row $sink_kind $x_follower $y_r1 [linsert [lrange $sinks 0 $half-1] [expr {($half + 1) / 2}] $mirror] fs fg VSS]
-row $sink_kind $x_follower $y_r2 [lrange $sinks $half end] fs2 fs VSS
 
-# follower device, body on its source
-lassign [ring $f_kind] xo yo
-set nf [lindex $::unit($f_kind) 3]
-set x [expr {($x_follower + $x_end) / 2.0 - $xo}]
-set y_f [expr {$y + 0.5 + $yo + 2.28 + 0.5}]
-mos $follower $f_kind $x $y_f
-set yt [island [expr {$x - 2.28}] [expr {$y_f - $yo - 2.28}] [expr {$x + 2 * $xo + 2.28}] [expr {$y_f + $yo + 2.28}] {} 1]
-group fs3 [expr {$y_f + $yo + 0.3}] [list VDD $s_f]
-for {set k 0} {$k <= $nf} {incr k} { sd $follower $k fs3 [expr {$k % 2 ? $d_f : $s_f}] }
-for {set f 0} {$f < $nf} {incr f} { gate $follower $f fs2 $g_f }
-strap $follower -1 fs2 $s_f
-strap $follower 1 fs2 $s_f
-stub [expr {$x - 1.28}] $yt fs3 VDD
+# Each channel holds the strip tracks of the row below under the gate tracks of
+# the row above, so stubs from the two rows never share a column.
+set y [group fg0 $y_side [lindex $rows 0 2]]
+set x_end 0
+set y_clear 0
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    lassign [lindex $rows $r] groups strips
+    set yo 0
+    foreach {kind body units} $groups { set yo [expr {max($yo, [lindex [ring $kind] 1])}] }
+    set lift [expr {$kind eq "follow" ? 2.53 : 0}]
+    set y_row [expr {max($y, $y_clear) + $yo + $lift + 0.75}]
+    set y [group fs$r [expr {$y_row + $yo + 0.3}] $strips]
+    if {$r + 1 < [llength $rows]} { set y [group fg[expr {$r + 1}] $y [lindex $rows $r+1 2]] }
+    set x $x_follower
+    foreach {kind body units} $groups {
+        set nf [lindex $unit($kind) 3]
+        if {$nf == 1} {
+            set x [expr {[row $kind $x $y_row $units fs$r fg$r $body] + 1.2}]
+            continue
+        }
 
+        # multi-finger device, and the follower's own p-well
+        lassign [lindex $units 0] name g s d
+        set x1 $x
+        if {$kind eq "follow"} { set x [expr {$x + 2.28}] }
+        set x [mos $name $kind $x $y_row]
+        for {set k 0} {$k <= $nf} {incr k} { sd $name $k fs$r [expr {$k % 2 ? $d : $s}] }
+        for {set f 0} {$f < $nf} {incr f} { gate $name $f fg$r $g }
+        strap $name -1 fg$r $body
+        strap $name 1 fg$r $body
+        if {$kind eq "follow"} {
+            set x [expr {$x + 2.28}]
+            set y2 [expr {$y_row + $yo + 2.28}]
+            set yt [island $x1 [expr {$y_row - $yo - 2.28}] $x $y2 {} 1]
+            stub [expr {$x1 + 1.0}] $yt fs$r VDD
+            set y_clear [expr {$y2 + 4.15}]
+        }
+        set x [expr {$x + 1.2}]
+    }
+    set x [expr {$x - 1.2}]
+    set x_end [expr {max($x_end, $x)}]
+    if {[string match pfet* [lindex $unit($kind) 0]]} {
+        rect nwell [expr {$x_follower - 0.6}] [expr {$y_row - $yo - 0.4}] [expr {$x + 0.6}] [expr {$y_row + $yo + 0.4}]
+    }
+}
+
+# RZ beside the capacitors, from an X track up to the XC track above them
+set top [expr {[llength $rows] - 1}]
+set y_xc $track(fs$top,XC)
+set x_rz [expr {$x_end - 1.0}]
+set y_rz [expr {$y_xc - 1.0 - $rz_length - 3.2}]
+set low {}
+foreach key [array names track *,X] {
+    if {$track($key) < $y_rz && ($low eq "" || $track($key) > $track($low))} { set low $key }
+}
+bank rz $x_rz $y_rz $rz_length 3
+head rz 1 -1 [lindex [split $low ,] 0] X
+head rz 1 1 fs$top XC
+tiebars rz
+
+# CM over the XC track, top plate strapped down to it
+set x_cm [expr {$x - $cm_size / 2.0 - 1.0}]
+set y_cm [expr {$y_xc + $cm_size / 2.0 + 1.5}]
+place CM0 cap_mim_m3_1 $x_cm $y_cm w $cm_size l $cm_size ccov 20
+rect metal4 [expr {$x_cm - 1.73}] $y_xc [expr {$x_cm + 0.27}] $y_cm
+via3 [expr {$x_cm - 0.73}] $y_xc
+touch fs$top XC [expr {$x_cm - 0.73}]
+
+# spines, X and XC at the outer edge; OUT also takes CM's bottom plate
 set x [expr {$x_end + 1.0}]
-foreach {net groups} {VSS {fg fs fs2} BIAS {fg fs} OUT {fs fs2 fs3}} {
-    spine $net $x $groups
+foreach net {VSS BIAS EN ENB PG VDD D OUT X XC} {
+    set items [lmap key [array names track *,$net] { lindex [split $key ,] 0 }]
+    if {$net eq "OUT"} {
+        lappend items $y_cm
+        rect metal4 [expr {$x_cm + $cm_size / 2.0 + 0.43}] [expr {$y_cm - 1.0}] $x [expr {$y_cm + 1.0}]
+    }
+    spine $net $x $items
+    set column($net) $x
     set x [expr {$x + 0.9}]
 }
-foreach {net group dx} [list VSS fg [expr {$x_end + 1.0}] VDD fs3 $x IN fs2 [expr {$x_follower - 1.0}] \
-        OUT fs [expr {$x_follower + 2.0}] BIAS fg [expr {$x_follower + 2.0}]] {
+foreach {net group dx} [list VSS fg0 $column(VSS) EN fg0 $column(EN) VDD fs3 $column(VDD) IN fg3 [expr {$x_follower - 1.0}] \
+        OUT fs0 [expr {$x_follower + 2.0}] BIAS fg0 [expr {$x_follower + 2.0}]] {
     terminal follower $net $group $dx
 }
 finish
@@ -568,7 +661,7 @@ foreach side {1 2} bus [list $bus1 $bus2] {
     lassign [at follower IN $side] x y
     rect metal3 $x [expr {$y - 0.2}] $bus [expr {$y + 0.2}]
     via3 $bus $y
-    foreach net {VDD VSS} {
+    foreach net {VDD VSS EN} {
         lassign [at follower $net $side] x y
         spine $net $x [list $y ct]
     }
@@ -589,7 +682,7 @@ tiebars r
 # and node 1's bus, and the node 1 tracks end on the bus.
 
 lassign $follower_box x1 y1 x2 y2
-set y_room [expr {$y2 + ceil($moscap_area / ($x2 - $x1)) + 1.0}]
+set y_room [expr {$y2 + 1.0}]
 set y $y_room
 set x_g -150.0
 foreach {kind units sg gg ggslots sgslots tap} {
@@ -631,6 +724,7 @@ foreach group {ng.s1 ng.s2 XMHOLD.s XMPARK.s} bus [list $bus1 $bus1 $bus1 $bus2]
     set net [expr {$bus < 0 ? "N1" : "N2"}]
     touch $group $net $bus
     via3 $bus $::track($group,$net)
+    rect metal4 [expr {$bus - 1.0}] $::track(ct,$net) [expr {$bus + 1.0}] [expr {$::track($group,$net) + 0.6}]
 }
 
 # ---------------------------------------------------------------- ports
