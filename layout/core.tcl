@@ -470,35 +470,28 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     }
 }
 
-# RZ beside the capacitors, from an X track up to the XC track above them
-set top [expr {[llength $rows] - 1}]
-set y_xc $track(fs$top,XC)
-set x_rz [expr {$x_end - 1.0}]
-set y_rz [expr {$y_xc - 1.0 - $rz_length - 3.2}]
-set low {}
-foreach key [array names track *,X] {
-    if {$track($key) < $y_rz && ($low eq "" || $track($key) > $track($low))} { set low $key }
-}
-bank rz $x_rz $y_rz $rz_length 3
-head rz 1 -1 [lindex [split $low ,] 0] X
-head rz 1 1 fs$top XC
+# RZ beside the capacitors, from MO's gate track up to the XC track above them
+set y_xc $track(fs7,XC)
+bank rz [expr {$x_end - 1.0}] [expr {$y_xc - 1.0 - $rz_length - 3.2}] $rz_length 3
+head rz 1 -1 fg4 X
+head rz 1 1 fs7 XC
 tiebars rz
 
 # CM over the XC track, top plate strapped down to it
 set x_cm [expr {$x - $cm_size / 2.0 - 1.0}]
-set y_cm [expr {$y_xc + $cm_size / 2.0 + 1.5}]
+set y_cm [expr {$y_xc + $cm_size / 2.0 + 2.0}]
 place CM0 cap_mim_m3_1 $x_cm $y_cm w $cm_size l $cm_size ccov 20
 rect metal4 [expr {$x_cm - 1.73}] $y_xc [expr {$x_cm + 0.27}] $y_cm
 via3 [expr {$x_cm - 0.73}] $y_xc
-touch fs$top XC [expr {$x_cm - 0.73}]
+touch fs7 XC [expr {$x_cm - 0.73}]
 
 # spines, X and XC at the outer edge; OUT also takes CM's bottom plate
 set x [expr {$x_end + 1.0}]
 foreach net {VSS BIAS EN ENB PG VDD D OUT X XC} {
     set items [lmap key [array names track *,$net] { lindex [split $key ,] 0 }]
     if {$net eq "OUT"} {
-        lappend items $y_cm
         rect metal4 [expr {$x_cm + $cm_size / 2.0 + 0.43}] [expr {$y_cm - 1.0}] $x [expr {$y_cm + 1.0}]
+        rect metal4 [expr {$x - 0.22}] $track(fs0,OUT) [expr {$x + 0.22}] [expr {$y_cm + 1.0}]
     }
     spine $net $x $items
     set column($net) $x
@@ -678,8 +671,8 @@ head r $r_n -1 ct VCM
 tiebars r
 
 # ---------------------------------------------------------------- gm3 and the switches
-# Above follower 1 and its capacitor room. The risers run between follower 1
-# and node 1's bus, and the node 1 tracks end on the bus.
+# Above follower 1. The risers run between follower 1 and node 1's bus, and
+# the node 1 tracks end on the bus.
 
 lassign $follower_box x1 y1 x2 y2
 set y_room [expr {$y2 + 1.0}]
