@@ -48,6 +48,8 @@ set follower_rows {
     {xsource VDD {MC 7} pswitch VDD {MENP 1 MXU 1 MGU 1}}
     {accum XC {XCX 1}}
 }
+
+# RZ length and CM side (um)
 set rz_length 36
 set cm_size 22
 
