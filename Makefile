@@ -54,7 +54,7 @@ agc-sweep: layout model
 
 # core layout from the kit's device generators; magic writes beside its working folder
 layout: tools
-	mkdir -p build/layout
+	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null
 
 # the Verilog-A model, compiled by OpenVAF for ngspice's OSDI
