@@ -12,6 +12,10 @@ Rref vref_drive vref 10k
 Vens en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 Ren en_drive en 1k
 
+* the detector starts 20 us after the follower, as the IP releases it once the outputs are up
+Vrel rel_drive 0 pwl(0 0 30u 0 30.01u {vdd})
+Rrel rel_drive rel 1k
+
 * node 1, with a 2.5 kHz envelope for the lag run
 Bn1 n1 0 V = {vcm} + {amp}*(1 + {mod}*sin(2*pi*2.5e3*time))*sin(2*pi*50e3*time)
 
@@ -23,7 +27,7 @@ Rl vo1 0 100k
 
 * detector, with its bias current fed from the same supply
 Ibd vddd bdet pwl(0 0 10u 0 10.01u 250n)
-Xdut vddd 0 vo1 vcm vref det detref bdet en peakdet
+Xdut vddd 0 vo1 vcm vref det detref bdet rel peakdet
 
 .control
 set num_threads=1

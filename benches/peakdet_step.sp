@@ -1,6 +1,6 @@
 peakdet loops, 2 mV steps into the detector and into the replica
 .include cells/follower.spice
-.param amp=0.215 step=2.1m tdet=200u tref=360u
+.param amp=0.215 step=2.1m tdet=300u tref=460u
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -11,6 +11,10 @@ Vrefs vref_drive 0 pwl(0 {vref} {tref} {vref} {tref+10n} {vref+2m})
 Rref vref_drive vref 10k
 Vens en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
 Ren en_drive en 1k
+
+* the detector starts 20 us after the follower, as the IP releases it once the outputs are up
+Vrel rel_drive 0 pwl(0 0 30u 0 30.01u {vdd})
+Rrel rel_drive rel 1k
 
 * node 1, its amplitude stepped at a zero crossing so that VO1 moves by about 2 mV
 Bn1 n1 0 V = {vcm} + ({amp} + {step}*(time > {tdet}))*sin(2*pi*50e3*time)
@@ -23,12 +27,12 @@ Rl vo1 0 100k
 
 * detector, with its bias current fed from the same supply
 Ibd vddd bdet pwl(0 0 10u 0 10.01u 250n)
-Xdut vddd 0 vo1 vcm vref det detref bdet en peakdet
+Xdut vddd 0 vo1 vcm vref det detref bdet rel peakdet
 
 .control
 set num_threads=1
 save v(det) v(detref) v(vo1)
-tran 0.02u 460u 60u 0.02u
+tran 0.02u 560u 160u 0.02u
 
 * detector: its output once a cycle at node 1's rising zero crossing, so its ripple drops out
 let before = 0
@@ -36,7 +40,7 @@ let after = 0
 let peak = 0
 let k = -5
 while k < 8
-  let tk = 200u + k*20u
+  let tk = 300u + k*20u
   meas tran dk find v(det) at=$&tk
   if k < 0
     let before = before + dk/5
@@ -55,16 +59,12 @@ let det_step_mv = (after - before)*1e3
 let det_overshoot_pct = 100*(peak - after)/(after - before)
 
 * replica: REFOUT around the VREF step
-meas tran rbefore avg v(detref) from=340u to=360u
-meas tran rafter avg v(detref) from=440u to=460u
-meas tran rpeak max v(detref) from=360u to=460u
+meas tran rbefore avg v(detref) from=440u to=460u
+meas tran rafter avg v(detref) from=540u to=560u
+meas tran rpeak max v(detref) from=460u to=560u
 let ref_step_mv = (rafter - rbefore)*1e3
 let ref_overshoot_pct = 100*(rpeak - rafter)/(rafter - rbefore)
 
-let step_overshoot_pct = det_overshoot_pct
-if ref_overshoot_pct > step_overshoot_pct
-  let step_overshoot_pct = ref_overshoot_pct
-end
-print det_step_mv det_overshoot_pct ref_step_mv ref_overshoot_pct step_overshoot_pct
+print det_step_mv det_overshoot_pct ref_step_mv ref_overshoot_pct
 .endc
 .end
