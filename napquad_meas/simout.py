@@ -34,6 +34,9 @@ def read(bench, corner, output, code):
             summary = line.split(": ", 1)[1]
         elif match := re.match(r"row (\S+), ([^:]+): (.*)", line):
             rows[match[1]] = (match[2].removesuffix(" on the schematic"), match[3])
+    # a long summary ends in "and N more"; the figures before it still stand
+    if summary and (cut := re.match(r"(.*\S) and \d+ more$", summary)):
+        summary = cut[1]
     pairs = re.findall(r"(\w+)=(\S+?)(?:, |$)", summary or "")
     if summary and pairs and ", ".join(f"{name}={value}" for name, value in pairs) == summary:
         figures = dict(pairs)

@@ -274,6 +274,23 @@ def test_simout_reads_figures_and_rows():
     assert failure == ""
 
 
+def test_simout_reads_a_cut_summary():
+    from napquad_meas import simout
+
+    output = ("follower tt: fol_gain=0.98785, fol_phase_deg=0.35134 and 5 more\n"
+              "row follower_gain, met on the schematic: 0.98785 (at least 0.95) at tt\n")
+    figures, rows, failure = simout.read("follower", "tt", output, 0)
+    assert figures == {"fol_gain": "0.98785", "fol_phase_deg": "0.35134"}
+    assert failure == ""
+
+
+def test_simout_fails_on_a_garbled_summary():
+    from napquad_meas import simout
+
+    _, _, failure = simout.read("gm3", "tt", "gm3 tt: gm3_us 0.3 and more\n", 0)
+    assert failure == "gm3_us 0.3 and more"
+
+
 def test_simout_fails_without_figures():
     from napquad_meas import simout
 

@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit 1f0536b, in 2.3 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit 855048c, in 2.5 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
 Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
@@ -18,15 +18,24 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 
 ## Misses and failed runs
 
-- osc at ss_cold_low: frequency missed, 63.6438 kHz (at least 37.5, at most 62.5) at ss_cold_low.
-- osc at ff_hot_1v7_high: frequency missed, 36.5478 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
-- follower at ss_hot_high: follower_gain missed, 0.9458029 (at least 0.95) at ss_hot_high.
-- follower at ff_hot_1v7_low: follower_gain missed, 0.9472484 (at least 0.95) at ff_hot_1v7_low.
-- follower at ff_hot_1v7_low: follower_current missed, 10.35354 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
-- follower at ff_hot_1v7_high: follower_gain missed, 0.9472484 (at least 0.95) at ff_hot_1v7_high.
-- follower at ff_hot_1v7_high: follower_current missed, 10.35354 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
-- follower at tt_hot_high: follower_gain missed, 0.9468132 (at least 0.95) at tt_hot_high.
-- follower at tt_hot_high: follower_current missed, 10.15058 uA (at most 10) at tt_hot_high, a row set at tt only.
+- osc at ss_cold_low: frequency missed, 64.4064 kHz (at least 37.5, at most 62.5) at ss_cold_low.
+- osc at ss_cold_low: thd_target missed, 0.202527 % (at most 0.15) at ss_cold_low.
+- osc at ss_cold_low: thd_vo2_target missed, 0.210222 % (at most 0.15) at ss_cold_low.
+- osc at ff_hot_1v7_high: frequency missed, 36.8947 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
+- osc at tt_cold_low: frequency missed, 63.1666 kHz (at least 37.5, at most 62.5) at tt_cold_low.
+- osc at tt_cold_low: thd_target missed, 0.176716 % (at most 0.15) at tt_cold_low.
+- osc at tt_cold_low: thd_vo2_target missed, 0.186607 % (at most 0.15) at tt_cold_low.
+- follower at ss_cold_low: the run failed (out_off=4.9829e-08, idd_off=-1.2218e-11, fol_off_out_mv=4.9829e-05, fol_off_idd_na=0.012218, out_on=0.5445, fol_start_us=1.5339, qin=4.955e-13, fol_gate_charge_pc=0.4955, b1=0.5445, p1=0.5655, f1=0.56425, p2=0.54283, f2=0.5445, b3=0.77152, p3=0.79259, f3=0.79124, p4=0.77002, f4=0.77152, b5=0.29762, p5=0.31872, f5=0.31737, p6=0.29581, f6=0.29762, fol_overshoot_vcm_pct=8.4316, fol_overshoot_high_pct=7.6375, fol_overshoot_low_pct=9.1976, fol_overshoot_pct=9.1976, fol_gain=0.98785, fol_phase_deg=0.35134, fol_cin_ff=24.304 and 5 more).
+- follower at ss_hot_high: the run failed (out_off=2.7872e-07, idd_off=-4.2465e-11, fol_off_out_mv=0.00027872, fol_off_idd_na=0.042465, out_on=0.59523, fol_start_us=1.4817, qin=5.3127e-13, fol_gate_charge_pc=0.53127, b1=0.59523, p1=0.61599, f1=0.61499, p2=0.5941, f2=0.59523, b3=0.82246, p3=0.84367, f3=0.8422, p4=0.82131, f4=0.82246, b5=0.34821, p5=0.36879, f5=0.36796, p6=0.3469, f6=0.34821, fol_overshoot_vcm_pct=5.7279, fol_overshoot_high_pct=7.4579, fol_overshoot_low_pct=6.5942, fol_overshoot_pct=7.4579, fol_gain=0.98845, fol_phase_deg=0.45979, fol_cin_ff=23.35 and 5 more).
+- follower at ff_hot_1v7_low: the run failed (out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3437, qin=5.7279e-13, fol_gate_charge_pc=0.57279, b1=0.63671, p1=0.65788, f1=0.65647, p2=0.635, f2=0.63671, b3=0.86393, p3=0.88511, f3=0.88369, p4=0.86237, f4=0.86393, b5=0.38987, p5=0.41116, f5=0.4096, p6=0.38793, f6=0.38987, fol_overshoot_vcm_pct=8.6953, fol_overshoot_high_pct=7.9087, fol_overshoot_low_pct=9.7958, fol_overshoot_pct=9.7958, fol_gain=0.98817, fol_phase_deg=0.38992, fol_cin_ff=24.235 and 5 more).
+- follower at ff_hot_1v7_low: follower_current missed, 10.40462 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
+- follower at ff_hot_1v7_high: the run failed (out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3673, qin=5.7295e-13, fol_gate_charge_pc=0.57295, b1=0.63671, p1=0.65762, f1=0.65647, p2=0.63561, f2=0.63671, b3=0.86393, p3=0.88537, f3=0.88369, p4=0.86273, f4=0.86393, b5=0.38987, p5=0.41043, f5=0.4096, p6=0.38861, f6=0.38987, fol_overshoot_vcm_pct=5.7835, fol_overshoot_high_pct=8.5242, fol_overshoot_low_pct=6.3689, fol_overshoot_pct=8.5242, fol_gain=0.98806, fol_phase_deg=0.45026, fol_cin_ff=24.295 and 5 more).
+- follower at ff_hot_1v7_high: follower_current missed, 10.40465 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
+- follower at ff_cold_high: the run failed (out_off=8.6572e-08, idd_off=-2.6205e-11, fol_off_out_mv=8.6572e-05, fol_off_idd_na=0.026205, out_on=0.58724, fol_start_us=1.3816, qin=5.4042e-13, fol_gate_charge_pc=0.54042, b1=0.58724, p1=0.60842, f1=0.60701, p2=0.58613, f2=0.58724, b3=0.8146, p3=0.83656, f3=0.83437, p4=0.81329, f4=0.8146, b5=0.34014, p5=0.36057, f5=0.3599, p6=0.33896, f6=0.34014, fol_overshoot_vcm_pct=7.1051, fol_overshoot_high_pct=11.105, fol_overshoot_low_pct=5.9623, fol_overshoot_pct=11.105, fol_gain=0.98875, fol_phase_deg=0.38233, fol_cin_ff=23.85 and 5 more).
+- follower at ff_cold_high: follower_overshoot missed, 11.10476 % (at most 10) at ff_cold_high.
+- follower at tt_cold_low: the run failed (out_off=4.8047e-08, idd_off=-1.4024e-11, fol_off_out_mv=4.8047e-05, fol_off_idd_na=0.014024, out_on=0.56596, fol_start_us=1.4573, qin=5.1718e-13, fol_gate_charge_pc=0.51718, b1=0.56596, p1=0.58696, f1=0.58573, p2=0.56435, f2=0.56596, b3=0.79322, p3=0.81436, f3=0.81298, p4=0.79175, f4=0.79322, b5=0.31894, p5=0.34, f5=0.33869, p6=0.31715, f6=0.31894, fol_overshoot_vcm_pct=8.1843, fol_overshoot_high_pct=7.4834, fol_overshoot_low_pct=9.061, fol_overshoot_pct=9.061, fol_gain=0.98852, fol_phase_deg=0.33876, fol_cin_ff=23.696 and 5 more).
+- follower at tt_hot_high: the run failed (out_off=1.2919e-06, idd_off=-2.1833e-10, fol_off_out_mv=0.0012919, fol_off_idd_na=0.21833, out_on=0.61669, fol_start_us=1.4159, qin=5.5357e-13, fol_gate_charge_pc=0.55357, b1=0.61669, p1=0.63753, f1=0.63646, p2=0.61558, f2=0.61669, b3=0.84403, p3=0.86538, f3=0.8638, p4=0.84287, f4=0.84403, b5=0.36964, p5=0.3902, f5=0.38939, p6=0.36837, f6=0.36964, fol_overshoot_vcm_pct=5.6342, fol_overshoot_high_pct=7.975, fol_overshoot_low_pct=6.4271, fol_overshoot_pct=7.975, fol_gain=0.9887, fol_phase_deg=0.45059, fol_cin_ff=23.306 and 5 more).
+- follower at tt_hot_high: follower_current missed, 10.19368 uA (at most 10) at tt_hot_high, a row set at tt only.
 
 ## Figures
 
@@ -35,15 +44,16 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| freq_khz | 63.644 | 38.422 | 57.309 | 36.548 | 38.756 | 62.411 | 37.524 |
-| phase_error_deg | 0.23057 | 0.089685 | 0.20755 | 0.069416 | 0.069294 | 0.21911 | 0.087877 |
-| thd_pct | 0.38565 | 0.31412 | 0.37542 | 0.28815 | 0.36075 | 0.42548 | 0.33229 |
-| amplitude_mv | 201.69 | 198.67 | 197.93 | 197.78 | 201.02 | 201.29 | 198.3 |
-| settle_ms | 0.035851 | 0.42232 | 0.31928 | 0.66384 | 0.62747 | 0.22933 | 0.70078 |
-| idd_ua | 33.119 | 34.313 | 35.399 | 35.342 | 34.351 | 33.745 | 34.937 |
-| quadrature_cycles | 31 | 18 | 28 | 17 | 19 | 30 | 18 |
+| freq_khz | 64.406 | 38.785 | 58.03 | 36.895 | 39.109 | 63.167 | 37.881 |
+| phase_error_deg | 0.045592 | 0.046948 | 0.020307 | 0.062832 | 0.064977 | 0.029385 | 0.051691 |
+| thd_pct | 0.20253 | 0.081532 | 0.13893 | 0.061057 | 0.071251 | 0.17672 | 0.071457 |
+| thd_vo2_pct | 0.21022 | 0.097338 | 0.14962 | 0.079059 | 0.082231 | 0.18661 | 0.08537 |
+| amplitude_mv | 202.26 | 199.11 | 198.36 | 198.2 | 201.53 | 201.78 | 198.67 |
+| settle_ms | 0.13227 | 0.81668 | 0.49555 | 0.8517 | 0.77844 | 0.37665 | 0.89433 |
+| idd_ua | 34.014 | 35.055 | 36.3 | 36.143 | 35.104 | 34.632 | 35.659 |
+| quadrature_cycles | 31 | 18 | 28 | 18 | 18 | 31 | 18 |
 | row phase_error (at most 1) | met | met | met | met | met | met | met |
-| row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | met | met |
+| row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | **missed** | met |
 | row thd (at most 1) | met | met | met | met | met | met | met |
 | row amplitude (at least 160, at most 240) | met | met | met | met | met | met | met |
 | row settling (at most 1) | met | met | met | met | met | met | met |
@@ -51,59 +61,73 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | row function_tt (at least 15), set at tt only | met | met | met | met | met | met | met |
 | row function (at least 15) | met | met | met | met | met | met | met |
 | row phase_error_stretch (at most 0.3), set at tt only | met | met | met | met | met | met | met |
+| row thd_vo2 (at most 1) | met | met | met | met | met | met | met |
+| row thd_target (at most 0.15) | **missed** | met | met | met | met | **missed** | met |
+| row thd_vo2_target (at most 0.15) | **missed** | met | met | met | met | **missed** | met |
 
 ### ota (ota_deg)
 
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| ota_ioffset_na | 41.041 | 46.493 | 49.227 | 43.826 | 60.532 | 53.845 | 55.963 |
-| ota_gm_us | 3.8733 | 2.911 | 3.4702 | 2.7635 | 2.9296 | 3.7887 | 2.839 |
-| ota_phase_p_deg | 0.15625 | 0.15681 | 0.14552 | 0.14407 | 0.12892 | 0.14367 | 0.14764 |
-| ota_gm_n_us | 3.8746 | 2.9128 | 3.4707 | 2.7643 | 2.9304 | 3.7896 | 2.8404 |
-| ota_phase_deg | 0.090952 | 0.060448 | 0.092054 | 0.063112 | 0.053544 | 0.086117 | 0.060942 |
-| ota_rout_mohm | 408.36 | 637.65 | 462.26 | 637.1 | 731.42 | 465.16 | 718.62 |
-| ota_rout_lo_mohm | 486.78 | 771.91 | 548.69 | 748.22 | 770.01 | 521.55 | 805.34 |
-| ota_rout_hi_mohm | 214.11 | 136.67 | 162.83 | 112.85 | 603.84 | 339.58 | 441.23 |
-| ota_thd_pct | 1.0343 | 0.44539 | 0.79399 | 0.37111 | 0.37436 | 0.93153 | 0.40551 |
-| ota_idd_ua | 4.5454 | 4.569 | 4.584 | 4.5771 | 4.5801 | 4.5669 | 4.5866 |
+| ota_ioffset_na | -7.8116 | -3.2582 | -2.3209 | -3.6066 | -4.2428 | -5.3575 | -1.5661 |
+| ota_gm_us | 3.8715 | 2.91 | 3.469 | 2.7628 | 2.9285 | 3.7868 | 2.838 |
+| ota_phase_p_deg | 0.16336 | 0.1648 | 0.15327 | 0.1509 | 0.13751 | 0.15208 | 0.15678 |
+| ota_gm_n_us | 3.8727 | 2.9118 | 3.4695 | 2.7635 | 2.9293 | 3.7877 | 2.8394 |
+| ota_phase_deg | 0.09288 | 0.060413 | 0.092213 | 0.063136 | 0.053643 | 0.087422 | 0.0602 |
+| ota_rout_mohm | 416.42 | 647.88 | 471.31 | 644.85 | 738.27 | 474.25 | 728.73 |
+| ota_rout_lo_mohm | 494.89 | 781.03 | 557.54 | 754.59 | 775.98 | 530.42 | 814.25 |
+| ota_rout_hi_mohm | 221.99 | 148.45 | 172.61 | 123.34 | 612.32 | 348.52 | 455.28 |
+| ota_thd_pct | 1.0754 | 0.45205 | 0.80981 | 0.37684 | 0.38366 | 0.96895 | 0.41253 |
+| ota_idd_ua | 4.4846 | 4.5069 | 4.5197 | 4.5179 | 4.4992 | 4.4931 | 4.5148 |
 | row ota_gm (at least 2.5, at most 3.9) | met | met | met | met | met | met | met |
 | row ota_phase (at most 0.12) | met | met | met | met | met | met | met |
 | row ota_rout (at least 100) | met | met | met | met | met | met | met |
 | row ota_rout_low (at least 100) | met | met | met | met | met | met | met |
 | row ota_rout_high (at least 100) | met | met | met | met | met | met | met |
 | row ota_rout_high_hot (at least 100) | met | met | met | met | met | met | met |
+| row ota_offset (at least -20, at most 20) | met | met | met | met | met | met | met |
 | row ota_current (at most 5), set at tt only | met | met | met | met | met | met | met |
 
 ### follower (follower)
 
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
-| run | ran | ran | ran | ran | ran | ran | ran |
-| fol_gain | 0.95084 | 0.9458 | 0.94725 | 0.94725 | 0.95281 | 0.95185 | 0.94681 |
-| fol_phase_deg | 0.69401 | 0.78178 | 0.7509 | 0.7509 | 0.66362 | 0.67848 | 0.76556 |
-| fol_hd2_pct | 0.20079 | 0.21859 | 0.20057 | 0.20057 | 0.18251 | 0.19129 | 0.20905 |
-| fol_thd_pct | 0.20135 | 0.2191 | 0.201 | 0.201 | 0.18297 | 0.19179 | 0.20951 |
-| fol_idd_ua | 9.3639 | 9.9264 | 10.354 | 10.354 | 9.8126 | 9.5883 | 10.151 |
-| fol_out_dc_v | 0.56341 | 0.61678 | 0.65741 | 0.65741 | 0.60585 | 0.58465 | 0.63814 |
-| row follower_gain (at least 0.95) | met | **missed** | **missed** | **missed** | met | met | **missed** |
+| run | **failed** | **failed** | **failed** | **failed** | **failed** | **failed** | **failed** |
+| row follower_gain (at least 0.95) | met | met | met | met | met | met | met |
 | row follower_hd2 (at most 0.3) | met | met | met | met | met | met | met |
 | row follower_current (at most 10), set at tt only | met | met | **missed** | **missed** | met | met | **missed** |
+| row follower_gain_swing (at least 0.95) | met | met | met | met | met | met | met |
+| row follower_thd (at most 0.05) | met | met | met | met | met | met | met |
+| row follower_overshoot (at most 10) | met | met | met | met | **missed** | met | met |
+| row follower_off_output (at most 1) | met | met | met | met | met | met | met |
+| row follower_off_current (at most 50) | met | met | met | met | met | met | met |
+| row follower_start (at most 5) | met | met | met | met | met | met | met |
+
+Failed runs:
+
+- ss_cold_low: out_off=4.9829e-08, idd_off=-1.2218e-11, fol_off_out_mv=4.9829e-05, fol_off_idd_na=0.012218, out_on=0.5445, fol_start_us=1.5339, qin=4.955e-13, fol_gate_charge_pc=0.4955, b1=0.5445, p1=0.5655, f1=0.56425, p2=0.54283, f2=0.5445, b3=0.77152, p3=0.79259, f3=0.79124, p4=0.77002, f4=0.77152, b5=0.29762, p5=0.31872, f5=0.31737, p6=0.29581, f6=0.29762, fol_overshoot_vcm_pct=8.4316, fol_overshoot_high_pct=7.6375, fol_overshoot_low_pct=9.1976, fol_overshoot_pct=9.1976, fol_gain=0.98785, fol_phase_deg=0.35134, fol_cin_ff=24.304 and 5 more
+- ss_hot_high: out_off=2.7872e-07, idd_off=-4.2465e-11, fol_off_out_mv=0.00027872, fol_off_idd_na=0.042465, out_on=0.59523, fol_start_us=1.4817, qin=5.3127e-13, fol_gate_charge_pc=0.53127, b1=0.59523, p1=0.61599, f1=0.61499, p2=0.5941, f2=0.59523, b3=0.82246, p3=0.84367, f3=0.8422, p4=0.82131, f4=0.82246, b5=0.34821, p5=0.36879, f5=0.36796, p6=0.3469, f6=0.34821, fol_overshoot_vcm_pct=5.7279, fol_overshoot_high_pct=7.4579, fol_overshoot_low_pct=6.5942, fol_overshoot_pct=7.4579, fol_gain=0.98845, fol_phase_deg=0.45979, fol_cin_ff=23.35 and 5 more
+- ff_hot_1v7_low: out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3437, qin=5.7279e-13, fol_gate_charge_pc=0.57279, b1=0.63671, p1=0.65788, f1=0.65647, p2=0.635, f2=0.63671, b3=0.86393, p3=0.88511, f3=0.88369, p4=0.86237, f4=0.86393, b5=0.38987, p5=0.41116, f5=0.4096, p6=0.38793, f6=0.38987, fol_overshoot_vcm_pct=8.6953, fol_overshoot_high_pct=7.9087, fol_overshoot_low_pct=9.7958, fol_overshoot_pct=9.7958, fol_gain=0.98817, fol_phase_deg=0.38992, fol_cin_ff=24.235 and 5 more
+- ff_hot_1v7_high: out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3673, qin=5.7295e-13, fol_gate_charge_pc=0.57295, b1=0.63671, p1=0.65762, f1=0.65647, p2=0.63561, f2=0.63671, b3=0.86393, p3=0.88537, f3=0.88369, p4=0.86273, f4=0.86393, b5=0.38987, p5=0.41043, f5=0.4096, p6=0.38861, f6=0.38987, fol_overshoot_vcm_pct=5.7835, fol_overshoot_high_pct=8.5242, fol_overshoot_low_pct=6.3689, fol_overshoot_pct=8.5242, fol_gain=0.98806, fol_phase_deg=0.45026, fol_cin_ff=24.295 and 5 more
+- ff_cold_high: out_off=8.6572e-08, idd_off=-2.6205e-11, fol_off_out_mv=8.6572e-05, fol_off_idd_na=0.026205, out_on=0.58724, fol_start_us=1.3816, qin=5.4042e-13, fol_gate_charge_pc=0.54042, b1=0.58724, p1=0.60842, f1=0.60701, p2=0.58613, f2=0.58724, b3=0.8146, p3=0.83656, f3=0.83437, p4=0.81329, f4=0.8146, b5=0.34014, p5=0.36057, f5=0.3599, p6=0.33896, f6=0.34014, fol_overshoot_vcm_pct=7.1051, fol_overshoot_high_pct=11.105, fol_overshoot_low_pct=5.9623, fol_overshoot_pct=11.105, fol_gain=0.98875, fol_phase_deg=0.38233, fol_cin_ff=23.85 and 5 more
+- tt_cold_low: out_off=4.8047e-08, idd_off=-1.4024e-11, fol_off_out_mv=4.8047e-05, fol_off_idd_na=0.014024, out_on=0.56596, fol_start_us=1.4573, qin=5.1718e-13, fol_gate_charge_pc=0.51718, b1=0.56596, p1=0.58696, f1=0.58573, p2=0.56435, f2=0.56596, b3=0.79322, p3=0.81436, f3=0.81298, p4=0.79175, f4=0.79322, b5=0.31894, p5=0.34, f5=0.33869, p6=0.31715, f6=0.31894, fol_overshoot_vcm_pct=8.1843, fol_overshoot_high_pct=7.4834, fol_overshoot_low_pct=9.061, fol_overshoot_pct=9.061, fol_gain=0.98852, fol_phase_deg=0.33876, fol_cin_ff=23.696 and 5 more
+- tt_hot_high: out_off=1.2919e-06, idd_off=-2.1833e-10, fol_off_out_mv=0.0012919, fol_off_idd_na=0.21833, out_on=0.61669, fol_start_us=1.4159, qin=5.5357e-13, fol_gate_charge_pc=0.55357, b1=0.61669, p1=0.63753, f1=0.63646, p2=0.61558, f2=0.61669, b3=0.84403, p3=0.86538, f3=0.8638, p4=0.84287, f4=0.84403, b5=0.36964, p5=0.3902, f5=0.38939, p6=0.36837, f6=0.36964, fol_overshoot_vcm_pct=5.6342, fol_overshoot_high_pct=7.975, fol_overshoot_low_pct=6.4271, fol_overshoot_pct=7.975, fol_gain=0.9887, fol_phase_deg=0.45059, fol_cin_ff=23.306 and 5 more
 
 ### gm3 (negres)
 
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| gm3_offset_na | -2.5771 | -1.3267 | -1.203 | -1.203 | -0.8338 | -1.6674 | -0.591 |
-| gm3_us | 0.34937 | 0.28701 | 0.28888 | 0.28888 | 0.35313 | 0.35141 | 0.28836 |
-| gm3_h3_pct | 3.9145 | 2.6965 | 2.706 | 2.706 | 3.942 | 3.9307 | 2.705 |
-| gm3_idd_ua | 0.096962 | 0.098834 | 0.099329 | 0.099329 | 0.098836 | 0.097932 | 0.099666 |
-| gm3_gout_ns | 7.9281 | 7.6575 | 8.2818 | 8.2818 | 8.1943 | 8.0523 | 7.9258 |
-| gm3_top_us | 0.99784 | 0.82489 | 0.82935 | 0.82935 | 1.0075 | 1.0034 | 0.82842 |
-| gm3_top_r | 2.6247 | 3.0057 | 2.4205 | 3.2327 | 3.7861 | 2.7282 | 3.1203 |
+| gm3_offset_na | -5.5764 | -3.1477 | -2.9172 | -2.9172 | -2.1322 | -3.7622 | -1.6911 |
+| gm3_us | 0.33893 | 0.27984 | 0.28164 | 0.28164 | 0.34258 | 0.34095 | 0.28115 |
+| gm3_h3_pct | 0.97708 | 0.66498 | 0.66807 | 0.66807 | 0.98527 | 0.98176 | 0.66752 |
+| gm3_idd_ua | 0.19223 | 0.1964 | 0.1974 | 0.1974 | 0.19642 | 0.19441 | 0.1982 |
+| gm3_gout_ns | 15.069 | 14.158 | 15.069 | 15.069 | 15.515 | 15.279 | 14.543 |
+| gm3_top_us | 0.96218 | 0.80165 | 0.80598 | 0.80598 | 0.97239 | 0.96846 | 0.80541 |
+| gm3_top_r | 2.5309 | 2.9211 | 2.3523 | 3.1416 | 3.6542 | 2.6332 | 3.0336 |
 | row gm3_range_top (at least 2) | met | met | met | met | met | met | met |
-| row gm3_h3 (at most 8) | met | met | met | met | met | met | met |
+| row gm3_h3 (at most 1.5) | met | met | met | met | met | met | met |
 | row gm3_gout (at most 20) | met | met | met | met | met | met | met |
 
 ### peakdet (peakdet)
@@ -111,11 +135,11 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| det_error_mv | 3.4347 | -2.1603 | -1.135 | -3.4528 | -0.14638 | 3.0024 | -2.6813 |
-| det_gain | 0.95196 | 0.96286 | 0.95334 | 0.96255 | 0.96597 | 0.95409 | 0.96393 |
-| det_ripple_mv | 6.8597 | 4.8779 | 8.2439 | 6.7067 | 7.8744 | 8.2053 | 5.7316 |
+| det_error_mv | 3.9206 | -1.3318 | -0.70252 | -2.4815 | 0.40347 | 3.4491 | -1.8144 |
+| det_gain | 0.9472 | 0.95523 | 0.94893 | 0.95405 | 0.95866 | 0.94983 | 0.95612 |
+| det_ripple_mv | 6.8792 | 5.5946 | 8.3097 | 7.7714 | 8.2453 | 8.2316 | 6.5763 |
 | det_idd_ua | 1.3395 | 1.3722 | 1.394 | 1.394 | 1.3725 | 1.3556 | 1.387 |
-| det_lag_deg | 8.0492 | 8.7168 | 8.3224 | 8.631 | 8.3273 | 8.3253 | 8.6451 |
+| det_lag_deg | 8.1136 | 8.1418 | 8.3117 | 7.6527 | 8.0566 | 8.3222 | 7.9089 |
 | row detector_error (at least -10, at most 10) | met | met | met | met | met | met | met |
 | row detector_current (at most 4), set at tt only | met | met | met | met | met | met | met |
 
@@ -124,18 +148,18 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| presetlo | 1.4785e-07 | 1.5493e-07 | 1.5719e-07 | 1.5506e-07 | 1.5552e-07 | 1.5313e-07 | 1.5612e-07 |
-| presethi | 1.4838e-07 | 1.5537e-07 | 1.5721e-07 | 1.5508e-07 | 1.5554e-07 | 1.5329e-07 | 1.5613e-07 |
-| toplo | 3.475e-07 | 3.4218e-07 | 3.4444e-07 | 3.3071e-07 | 3.5084e-07 | 3.5008e-07 | 3.3979e-07 |
-| tophi | 3.475e-07 | 3.4226e-07 | 3.4452e-07 | 3.3086e-07 | 3.5086e-07 | 3.5009e-07 | 3.399e-07 |
-| bottomlo | 1.2018e-08 | 1.4008e-08 | 1.8568e-08 | 1.858e-08 | 1.7979e-08 | 1.4843e-08 | 1.6355e-08 |
-| bottomhi | 1.1955e-08 | 1.3954e-08 | 1.8483e-08 | 1.8495e-08 | 1.7882e-08 | 1.4763e-08 | 1.6287e-08 |
-| iddagc | -8.3256e-07 | -8.2573e-07 | -9.0354e-07 | -9.0536e-07 | -1.0354e-06 | -9.2129e-07 | -9.1587e-07 |
+| presetlo | 1.5307e-07 | 1.5277e-07 | 1.5846e-07 | 1.581e-07 | 1.599e-07 | 1.5485e-07 | 1.5643e-07 |
+| presethi | 1.5383e-07 | 1.5278e-07 | 1.5846e-07 | 1.5812e-07 | 1.5992e-07 | 1.5488e-07 | 1.5647e-07 |
+| toplo | 3.4527e-07 | 3.4194e-07 | 3.4348e-07 | 3.3039e-07 | 3.4764e-07 | 3.4744e-07 | 3.3854e-07 |
+| tophi | 3.4527e-07 | 3.4206e-07 | 3.4355e-07 | 3.3053e-07 | 3.4766e-07 | 3.4744e-07 | 3.3864e-07 |
+| bottomlo | 1.2037e-08 | 1.4061e-08 | 1.8482e-08 | 1.849e-08 | 1.7477e-08 | 1.459e-08 | 1.6182e-08 |
+| bottomhi | 1.1978e-08 | 1.401e-08 | 1.84e-08 | 1.8408e-08 | 1.738e-08 | 1.4512e-08 | 1.6116e-08 |
+| iddagc | -9.1406e-07 | -9.3245e-07 | -9.6476e-07 | -9.7074e-07 | -9.7569e-07 | -9.3705e-07 | -9.6071e-07 |
 | ibias | 2.5144e-07 | 2.519e-07 | 2.5269e-07 | 2.5269e-07 | 2.5303e-07 | 2.5221e-07 | 2.5266e-07 |
-| itail_preset_na | 148.11 | 155.15 | 157.2 | 155.07 | 155.53 | 153.21 | 156.12 |
-| itail_max_na | 347.5 | 342.18 | 344.44 | 330.71 | 350.84 | 350.08 | 339.79 |
-| itail_min_na | 12.018 | 14.008 | 18.569 | 18.579 | 17.979 | 14.843 | 16.355 |
-| agc_idd_ua | 1.084 | 1.0776 | 1.1562 | 1.158 | 1.2884 | 1.1735 | 1.1685 |
+| itail_preset_na | 153.45 | 152.78 | 158.46 | 158.11 | 159.91 | 154.87 | 156.45 |
+| itail_max_na | 345.27 | 341.94 | 343.48 | 330.39 | 347.64 | 347.44 | 338.54 |
+| itail_min_na | 12.037 | 14.061 | 18.482 | 18.49 | 17.477 | 14.59 | 16.182 |
+| agc_idd_ua | 1.1655 | 1.1844 | 1.2174 | 1.2234 | 1.2287 | 1.1893 | 1.2134 |
 | row agc_preset (at least 120, at most 180) | met | met | met | met | met | met | met |
 | row agc_top (at least 300) | met | met | met | met | met | met | met |
 | row agc_bottom (at most 50) | met | met | met | met | met | met | met |
@@ -163,20 +187,29 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| gm1_us | 3.8735 | 2.9112 | 3.4705 | 2.7639 | 2.9299 | 3.7889 | 2.8393 |
-| gm1_phase_deg | -0.22924 | -0.24043 | -0.2326 | -0.22651 | -0.19428 | -0.21524 | -0.22974 |
-| gm2_us | 3.8726 | 2.9115 | 3.4691 | 2.7631 | 2.9292 | 3.7878 | 2.8391 |
-| gm2_phase_deg | -0.091096 | -0.048329 | -0.091921 | -0.03833 | -0.0195 | -0.081383 | -0.042342 |
-| g1_ns | 380.41 | 272.97 | 342.09 | 255.12 | 264.89 | 367.71 | 263.87 |
-| g2_ns | -1.3102 | -2.6009 | -1.8484 | -2.4695 | -2.3001 | -1.5488 | -2.715 |
-| c1_pf | 9.4678 | 11.915 | 9.4704 | 11.912 | 11.906 | 9.4658 | 11.913 |
-| c2_pf | 9.4528 | 11.917 | 9.4588 | 11.92 | 11.914 | 9.4529 | 11.917 |
-| cc_ff | 4.273 | 4.3386 | 4.4172 | 4.4124 | 4.3035 | 4.2822 | 4.3545 |
-| fol1_gain | 0.95083 | 0.94579 | 0.94723 | 0.94723 | 0.9528 | 0.95184 | 0.9468 |
-| fol2_gain | 0.95083 | 0.94579 | 0.94724 | 0.94724 | 0.9528 | 0.95184 | 0.9468 |
-| int2_phase_error_deg | 0.11637 | 0.088133 | 0.12756 | 0.076114 | 0.054711 | 0.11126 | 0.083892 |
-| ratio_db | -0.0060304 | 0.0002792 | -0.0035355 | 0.0037524 | 0.0038748 | -0.0046528 | 0.0018139 |
-| freq_khz | 65.158 | 38.884 | 58.348 | 36.91 | 39.149 | 63.74 | 37.924 |
+| gm1_us | 3.8716 | 2.9102 | 3.4693 | 2.7631 | 2.9288 | 3.787 | 2.8382 |
+| gm1_phase_deg | -0.22982 | -0.24179 | -0.23269 | -0.22714 | -0.1999 | -0.21816 | -0.23332 |
+| gm2_us | 3.8709 | 2.9106 | 3.468 | 2.7625 | 2.9283 | 3.786 | 2.8383 |
+| gm2_phase_deg | -0.0096252 | 0.063516 | 0.0011652 | 0.079584 | 0.091152 | 0.0023853 | 0.072799 |
+| g1_ns | 382.66 | 275.34 | 344.54 | 257.4 | 267 | 369.99 | 266.22 |
+| g2_ns | 1.0414 | -0.074575 | 0.7147 | -0.027378 | -0.04175 | 0.83099 | -0.20411 |
+| c1_pf | 9.3818 | 11.825 | 9.3783 | 11.82 | 11.818 | 9.3784 | 11.822 |
+| c2_pf | 9.3677 | 11.828 | 9.3678 | 11.828 | 11.826 | 9.3665 | 11.827 |
+| cc_ff | 1.8878 | 1.9342 | 2.0091 | 2.0037 | 1.9082 | 1.8993 | 1.9531 |
+| fol1_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98874 | 0.98852 | 0.98869 |
+| fol2_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98875 | 0.98852 | 0.98869 |
+| vsh1_mv | -455.5 | -404.77 | -363.29 | -363.29 | -412.76 | -434.04 | -383.31 |
+| vsh2_mv | -455.5 | -404.77 | -363.29 | -363.29 | -412.76 | -434.04 | -383.31 |
+| gm3_us | 0.32461 | 0.26693 | 0.26901 | 0.26848 | 0.32759 | 0.32662 | 0.26823 |
+| vk_mv | 77.016 | 93.657 | 92.932 | 93.118 | 76.315 | 76.543 | 93.203 |
+| gm3_linearity | 0.96831 | 0.97384 | 0.973 | 0.97319 | 0.96811 | 0.96842 | 0.97374 |
+| int2_phase_error_deg | 0.01065 | 0.062366 | 0.01508 | 0.079162 | 0.090508 | 0.018566 | 0.069652 |
+| ratio_db | -0.0057785 | 0.00040515 | -0.0032927 | 0.0039078 | 0.0039774 | -0.0044368 | 0.0019042 |
+| freq_khz | 65.722 | 39.168 | 58.898 | 37.188 | 39.426 | 64.299 | 38.203 |
+| ota1_compression_pct | 2.2493 | 1.0692 | 1.8221 | 0.90026 | 0.89721 | 2.0561 | 0.98063 |
+| ota2_compression_pct | 2.214 | 1.0179 | 1.7832 | 0.8486 | 0.84921 | 2.0202 | 0.9282 |
+| fol1_a2 | -0.00091548 | -0.00032912 | 0.00095674 | 0.00095674 | 0.00014133 | -0.000121 | 0.00036079 |
+| fol2_a2 | -0.00091548 | -0.00032912 | 0.00095674 | 0.00095674 | 0.00014133 | -0.000121 | 0.00036079 |
 | row integrator_phase (at most 1) | met | met | met | met | met | met | met |
 | row coupling (at most 10) | met | met | met | met | met | met | met |
 | row systematic_ratio (at least -0.05, at most 0.05) | met | met | met | met | met | met | met |
