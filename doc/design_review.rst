@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it in numbers from the kit's models. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none), the bench or run that covers it, and what this build shows. R1 to R12 come from the first review, S1 from a second reading of the plan, the F rows from a reading of the first build and the L rows from a reading of the layout plan. The figures are from the CI run of 2026-12-25 (``signoff run`` on ``signoff/napquad.toml`` and ``signoff/napquad_core.toml``), with the whole circuit on the extracted core, unless the row names another run.
+The plan was reviewed before any circuit was designed, by working concrete cases through it in numbers from the kit's models. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none), the bench or run that covers it, and what this build shows. R1 to R12 come from the first review, S1 from a second reading of the plan, the F rows from a reading of the first build and the L rows from a reading of the layout plan. The figures in this first table are those of the first drawing of the core, from its CI run of 2026-12-25 at commit 6efc7b5 (``signoff run`` on ``signoff/napquad.toml`` and ``signoff/napquad_core.toml``), with the whole circuit on the extracted core, unless the row names another run. The second core's figures are in the table that follows it.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,127 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - R is sixteen 202 µm units, in the schematic too.
      - core area
      - 86,089 µm².
+
+Second core
+-----------
+
+The first build and its drawn core were read again as netlists, waveforms and layout, with the detector's loops stepped and the THD and headroom split by device (G rows), and the plan for the trim was worked by hand (T rows). The second core answers the G rows, T3 and T6. The other T rows are cases that the frequency trim must cover, and their column says so. The figures are from the sign-off run of the second core (``signoff run`` on both configurations, 2026-12-25), with the whole circuit on the extracted core, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 14 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - This build
+   * - G1
+     - With EN tied to VDD and a 20 µs supply ramp the park, the detector resets and the AGC preset never act. The loop starts near 580 mV and settles in 2.1 to 3.4 ms, and at ff_hot it dies for 1 ms and restarts.
+     - blocks settling from power-up
+     - A supply-good hold (``poweron``) keeps the internal enable low until VDD has passed VCM × 11/7 and the bias is up, then releases the park, the detector and the AGC preset in their usual order.
+     - ``powerup`` and ``poweron`` benches
+     - Settled 0.563 to 0.623 ms after VDD reaches 95 % with a 20 µs ramp, 0.511 ms with a 1 ms ramp at tt, amplitude 198.6 to 201.8 mV. Threshold 1.571 to 1.572 V rising with 39 mV of hysteresis, release 98 to 126 µs after the internal enable.
+   * - G2
+     - The MIM top plates' edges lie 0.95 µm from the other node's metal4 buses, so about 8 to 10 fF of N1 to N2 coupling is missing from the 4.3 fF that Magic extracts.
+     - hides a miss of the coupling row
+     - The capacitor rows are 35.6 µm apart, so every node bus keeps 4.7 µm from the other node's plates, and the hand figure stands beside the coupling row.
+     - ``coupling`` row with its hand figure
+     - Cc 1.88 to 1.98 fF extracted. 150 µm of N1 and 177 µm of N2 face the other node's plates at 4.7 µm, about 6.3 aF/µm by the same 2-D solve that gives 31 aF/µm at 0.95 µm, so about 2.0 fF more on silicon.
+   * - G3
+     - OTA2 is a translated copy of OTA1 and each pair sits in the other OTA's half, so the fold wiring (about 69 fF per OTA) sets two thirds of the integrator phase error.
+     - costs phase margin
+     - One OTA drawn once and mirrored about the axis, each pair in its own half, fold and Z routed inside the OTA.
+     - ``integrator_phase``, ``phase_error``
+     - Fold wiring 39.4 fF per OTA. Integrator phase 0.010 to 0.074°, phase error 0.022 to 0.054° (0.074 to 0.222° on the first drawing).
+   * - G4
+     - VO1's THD is 0.29 to 0.45 % and VO2's 0.40 to 0.51 %: node 1 carries H2 of unknown source and gm3's H3, and the follower adds H2 from its load current swing.
+     - costs margin
+     - Super source follower, gm3 on R's tap at 1/8 with twice its tail, and node 1's H2 traced to the OTAs' systematic offset and removed (see the failure note on node 1's second harmonic).
+     - ``thd_vo2``, ``thd_target``, ``thd_vo2_target``, ``follower_thd``, ``gm3_h3``, ``node1_h2``
+     - THD 0.093 to 0.139 % at VO1 and 0.113 to 0.145 % at VO2, inside the 0.15 % targets. The follower's own THD is 0.038 to 0.051 %, over its 0.05 % row at ss_cold (listed). gm3's h3 0.67 to 0.98 %, node 1's H2 −68 to −78 dBc.
+   * - G5
+     - With EN low the IP draws 15.5 µA, 14.3 µA of it into the loads.
+     - costs standby power
+     - EN low turns off the followers (outputs at VSS), the OTAs, gm3, the detector and the AGC's reference.
+     - ``standby_current`` (at most 1 µA, the IREF source excluded)
+     - 0.21 to 5.7 nA.
+   * - G6
+     - The AGC's reference follows the supply, so 20 mV at 1 kHz on VDD modulates the amplitude by 2.7 %.
+     - costs supply rejection
+     - The reference is mirrored from the AGC's bias input.
+     - ``supply_am``
+     - AM 0.13 to 0.28 % and FM 5.5 to 6.5 Hz, against the 2.7 % and 23 Hz that the review found on the first build.
+   * - G7
+     - No row shows the stability of the detector's two loops.
+     - a required showing is missing
+     - The step bench is kept as rows.
+     - ``detector_step``, ``replica_step``
+     - Detector 0.32 to 0.64 %, replica 2.5 to 4.8 % for 2 mV steps.
+   * - G8
+     - Each Z spine runs beside bias spines, and one follower sink row has no end dummy.
+     - costs margin
+     - A VSS track beside each Z spine, end dummies on every row of units.
+     - the second drawing
+     - Every Z spine has VSS on one side and VDD on the other. N1 to ncas 0.24 fF and N1 to BO1 below 0.2 fF (6.3 and 6.2 fF before). Every row of single-finger units has end dummies. The two multi-finger devices of each follower (MF and the compensation capacitors) have none.
+   * - G9
+     - The layout script had grown into a channel router with a packer and a column stacker.
+     - against the rule of a short script
+     - Rows and straight local routes, offsets read from each placed cell's box.
+     - the second drawing
+     - No router, packer or stacker, and ring offsets are read from the boxes. The script is 743 lines against about 400 (listed), because the mirrored subcells, the shared channel's upper and lower tracks and the new follower's tables take the room.
+   * - G10
+     - Magic counts the metal4 strap over each MIM unit as capacitance to the bottom plate, so the extracted C1 and C2 read about 1 % high.
+     - minor, a known bias
+     - The datasheet says so, and the model takes the extracted values.
+     - datasheet
+     - Stated in the datasheet's Layout section. The model agrees within 0.34 to 0.37 %.
+   * - T1
+     - A steering pair in place of the PFET cascode leaves Z without cascode gain, 9 to 15 MΩ, 1.1 to 1.9° at 50 kHz.
+     - blocks phase_error once the trim lands
+     - NFET steering between the pair's drain and the fold node, with the PFET cascode kept.
+     - trim benches
+     - Trim not built yet (listed).
+   * - T2
+     - The AGC's proportional path is a capacitor ratio, so scaling only the integrator's current by α leaves the crossover near 2.3 kHz and the margin at 47° at 10 kHz.
+     - blocks the AGC's overshoot at the trim's ends
+     - The whole AGC gain scales by α, or one crossover near 1 kHz holds 70° at 10 kHz.
+     - AGC rows at 10 and 100 kHz
+     - Trim not built yet (listed).
+   * - T3
+     - The super source follower's local loop into 10 pF has ζ of 0.10 to 0.15 with 0.5 pF at its internal node.
+     - blocks the follower's overshoot row
+     - X is compensated by 36 kΩ in series with 3.2 pF of MOS capacitance to VDD, with 1 pF from the far side to OUT, since a bare capacitor needed about 26 pF and cost 0.28 % HD2.
+     - ``follower_overshoot``, ``follower_thd``
+     - Overshoot 7.6 to 9.8 % (11.1 % at the ff, 1.9 V, 0 °C, high-passives crossing, listed). THD 0.038 to 0.051 %, listed at ss_cold.
+   * - T4
+     - With PFET steering the supply reaches 58 to 60 µA.
+     - leaves no margin on supply_current
+     - NFET steering needs no extra fold current.
+     - ``supply_current`` with the trim
+     - Trim not built yet. Today 35.0 µA at tt.
+   * - T5
+     - With σ of the steering pair's offset at 0.5 mV, the ratio's mean + 3σ at 10 kHz reaches 0.30 dB.
+     - costs ratio margin
+     - σ of each pair's offset at most 0.3 mV.
+     - 30-sample ratio at 10, 50 and 100 kHz
+     - Trim not built yet. Today 0.048 dB at 3σ at 50 kHz.
+   * - T6
+     - The followers' channel charge lifts node 2 by 0.11 V when they turn on after the park has opened.
+     - costs start-up margin
+     - The park and a hold of node 1 at VCM open on REL, about 110 µs after the followers are up (1.3 to 1.5 µs).
+     - ``settling``, ``reenable``, ``powerup``
+     - The new follower returns 0.50 to 0.58 pC to its input when it turns on, taken by VREF and VCM through the switches. Settling 0.577 to 0.634 ms, re-enable 0.609 to 0.631 ms.
+   * - T7
+     - At α = 0.9 the slowest crossing reaches only 99.9 kHz.
+     - costs trim range
+     - α from 0.045 to 0.93.
+     - trim range rows
+     - Trim not built yet (listed).
+   * - T8
+     - The macro plan named the 5 MΩ coupling resistor, while the trim needs a corner below 1.4 kHz.
+     - wrong in the plan
+     - The coupling network is sized for the trim.
+     - detector error at 10 kHz
+     - Trim not built yet (listed).

@@ -255,9 +255,11 @@ def frequencies(runs, crossings, window):
 
 
 def layout():
-    if not (ROOT / LAYOUT_GDS).is_file():
-        print(f"{LAYOUT_GDS} does not exist, so doc/core-layout.png was left as it is")
-        return
+    # the GDS is written afresh, since an earlier extraction may hold an older drawing
+    result = subprocess.run(["signoff", "extract", "signoff/napquad_core.toml", "core"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not (ROOT / LAYOUT_GDS).is_file():
+        raise SystemExit(f"signoff extract failed with {result.returncode}\n{result.stdout}{result.stderr}")
     result = subprocess.run(["klayout", "-zz", "-r", "layout/plot.py"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"layout/plot.py failed with {result.returncode}\n{result.stdout}{result.stderr}")

@@ -8,86 +8,119 @@ napquad is a 50 kHz quadrature sine source on SKY130 for the bioimpedance front 
              |   node 2 --> P  ota_deg 1  Z --> node 1 --> N  ota_deg 2  Z --> node 2 |
              |       VCM --> N                   VCM --> P                          |
              |                                                                      |
-             |   node 1: C1, R to VCM (tap at 1/4), gm3 from the tap                |
-             |   node 2: C2, dummy cap, park switch to VREF while EN is low         |
+             |   node 1: C1, R to VCM (tap at 1/8), gm3 from the tap, hold to VCM   |
+             |   node 2: C2, dummy cap, park switch to VREF                          |
              |   follower 1: node 1 --> VO1          follower 2: node 2 --> VO2      |
              +----------------------------------------------------------------------+
   VO1 --> peakdet (VO1 peak against VREF - VCM) --> agc (integrator, zero, clamps) --> ITAIL of gm3
-  IREF --> bias (six 250 nA outputs)        EN --> poweron (VDD above 1.57 V) --> ENI: bias on --> REL: node 2 released, OTAs, gm3 and detector on
+  IREF --> bias (six 250 nA outputs)
+  EN --> poweron (EN and VDD above 1.57 V) --> ENI: bias and followers on --> REL: nodes released, OTAs, gm3, detector and AGC on
 ```
 
-While EN is low, node 2 is held at VREF and node 1 at VCM, and everything but the followers is off. A supply-good hold waits for EN and for VDD above about 1.57 V, turns the bias on, and about 110 µs later releases the nodes with gm3 preset to about 1.5/R, so the loop starts at the target amplitude without a noise kick, also when EN is tied to VDD.
+Each follower is a super source follower: an LVT NFET follower whose current is held constant by a PFET that supplies the load, so the load current no longer modulates its Vgs. While EN is low everything is off, the outputs sit at VSS, node 2 is held at VREF and node 1 at VCM. A supply-good hold (`poweron`) waits for EN and for VDD above about 1.57 V, turns on the bias and the followers, and about 110 µs later raises REL, which releases both nodes with gm3 preset to about 1.5/R. The loop therefore starts at the target amplitude without a noise kick, and it does so also when EN is tied to VDD.
 
 ## Results
 
-The whole-circuit figures below simulate the drawn core as Magic extracts it (capacitance only), with `peakdet`, `agc` and `bias` as transistor schematics with junction areas and estimated wire loads. signoff's own table labels those runs "on the schematic", because they contain schematic cells. All figures were made by the CI run (`.ci/run`, which calls `signoff run` on `signoff/napquad.toml` and `signoff/napquad_core.toml`) on 2026-12-25 in a clean clone. The first configuration ended in SIGNOFF OPEN because the rows in `signoff/pending` are still open, and the second in SIGNOFF PASS. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
+The whole-circuit figures below simulate the drawn core as Magic extracts it (capacitance only), with `poweron`, `peakdet`, `agc` and `bias` as transistor schematics with junction areas and estimated wire loads. signoff's own table labels those runs "on the schematic", because they contain schematic cells. All figures were made by `signoff run` on `signoff/napquad.toml` and `signoff/napquad_core.toml` at commit ade06e5 on 2026-12-25, and the CI run on a clean clone (`.ci/run`) printed the same verdicts. The first configuration ends in SIGNOFF OPEN, because the one row that misses (follower_thd) is in `signoff/pending`, and the second in SIGNOFF PASS. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| phase_error (deg) | ≤ 1.0, extracted | 0.136 | 0.074 | 0.222 | met, extracted core |
-| phase_error_stretch (deg) | ≤ 0.3 at tt, extracted | 0.136 | | | met, extracted core (stretch) |
-| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.131 worst | | | met, extracted core |
-| frequency (kHz) | 37.5 to 62.5 | 48.15 | 40.72 | 57.39 | met, extracted core |
-| thd (%) | ≤ 1.0 | 0.361 | 0.293 | 0.453 | met, extracted core |
-| amplitude (mV) | 160 to 240 | 200.0 | 201.2 | 198.2 | met, extracted core |
-| settling (ms) | ≤ 1.0 | 0.443 | 0.423 | 0.425 | met, extracted core |
-| supply_current (µA) | ≤ 60 at tt | 34.2 | | | met, extracted core |
+| phase_error (deg) | ≤ 1.0, extracted | 0.022 | 0.054 | 0.025 | met, extracted core |
+| phase_error_stretch (deg) | ≤ 0.3 at tt, extracted | 0.022 | | | met, extracted core (stretch) |
+| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.100 worst | | | met, extracted core |
+| frequency (kHz) | 37.5 to 62.5 | 48.66 | 41.09 | 58.12 | met, extracted core |
+| thd (%) | ≤ 1.0 | 0.108 | 0.093 | 0.139 | met, extracted core |
+| amplitude (mV) | 160 to 240 | 200.5 | 201.8 | 198.6 | met, extracted core |
+| settling (ms) | ≤ 1.0 | 0.612 | 0.634 | 0.577 | met, extracted core |
+| supply_current (µA) | ≤ 60 at tt | 35.0 | | | met, extracted core |
 | function_tt (cycles) | ≥ 15 at tt | 23 | | | met, extracted core |
 | function (cycles) | ≥ 15 | 23 | 20 | 28 | met, extracted core |
-| agc_stability (%) | ≤ 10 | 0.024 | 0.109 | 0.057 | met, extracted core |
-| model_agreement (%) | ≤ 3 | 0.548 | 0.516 | 0.578 | met, model against the extracted core |
+| agc_stability (%) | ≤ 10 | 0.87 | 0.74 | 1.17 | met, extracted core |
+| model_agreement (%) | ≤ 3 | 0.359 | 0.367 | 0.342 | met, model against the extracted core |
+
+The second core adds the rows below to the whole circuit, all on the extracted core. The power-up rows ramp VDD from 0 V with EN tied to VDD through 1 kΩ and count from VDD at 95 %. The standby figure excludes the IREF source's own current, because the standby bench feeds IREF from a supply of its own.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| thd_vo2 (%) | ≤ 1.0 | 0.123 | 0.113 | 0.145 | met |
+| thd_target, VO1 (%) | ≤ 0.15 | 0.108 | 0.093 | 0.139 | met |
+| thd_vo2_target (%) | ≤ 0.15 | 0.123 | 0.113 | 0.145 | met |
+| powerup_settling, 20 µs ramp (ms) | ≤ 1.0 | 0.589 | 0.623 | 0.563 | met |
+| powerup_amplitude, 20 µs ramp (mV) | 160 to 240 | 200.5 | 201.8 | 198.6 | met |
+| powerup_settling_slow, 1 ms ramp (ms) | ≤ 1.0 at tt | 0.511 | | | met |
+| powerup_amplitude_slow, 1 ms ramp (mV) | 160 to 240 at tt | 200.5 | | | met |
+| standby_current (µA), EN low, loads included | ≤ 1 | 0.0003 | 0.0002 | 0.0057 | met |
+| supply_am (%), 20 mV at 1 kHz on VDD | ≤ 0.5 | 0.173 | 0.276 | 0.131 | met |
+| reenable (ms), EN low for 50 µs | ≤ 1.0 | 0.609 | 0.631 | 0.610 | met |
 
 The same run's 30 mismatch samples at tt (`ratio` bench, fixed seeds) give the spreads below. Every sample meets the phase error and the amplitude rows of the project's own configuration.
 
 | Figure | Least | Greatest | Mean | σ |
 |---|---|---|---|---|
-| Amplitude ratio (dB) | −0.085 | 0.026 | −0.037 | 0.032 |
-| Phase error (deg) | 0.096 | 0.189 | 0.138 | 0.027 |
-| Amplitude (mV) | 186.5 | 216.3 | 200.8 | 6.9 |
-| Frequency (kHz) | 47.38 | 49.02 | 48.12 | 0.37 |
+| Amplitude ratio (dB) | −0.081 | 0.040 | −0.026 | 0.025 |
+| Phase error (deg) | 0.001 | 0.091 | 0.029 | 0.021 |
+| Amplitude (mV) | 189.0 | 215.6 | 200.8 | 6.7 |
+| Frequency (kHz) | 47.76 | 49.26 | 48.56 | 0.39 |
 
-The core alone (`signoff/napquad_core.toml`, kind analog) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and holds the rows below on the extracted netlist. Its bench holds both nodes at VCM and measures the admittances at 50 kHz.
+The core alone (`signoff/napquad_core.toml`, kind analog) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and holds the rows below on the extracted netlist. Its bench holds both nodes at VCM and measures the admittances at 50 kHz. Magic has no parasitic rule for the MIM top-plate plane, so the coupling row leaves out the edge coupling from each top plate to the other node's metal4 buses. The second drawing keeps every node bus 4.7 µm from the other node's plates, where a 2-D solve gives about 6.3 aF/µm (31 aF/µm at 0.95 µm). With 150 µm of N1 and 177 µm of N2 at that spacing this adds about 2.0 fF, so Cc on silicon is about 3.9 fF at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| integrator_phase (deg) | ≤ 1.0 | 0.096 | 0.064 | 0.133 | met, extracted |
-| coupling, N1 to N2 (fF) | ≤ 10 | 4.31 | 4.27 | 4.38 | met, extracted |
+| integrator_phase (deg) | ≤ 1.0 | 0.044 | 0.074 | 0.010 | met, extracted |
+| coupling, N1 to N2 (fF) | ≤ 10 | 1.91 | 1.88 | 1.98 | met, extracted (about 2.0 fF more by hand) |
 | systematic_ratio (dB) | ±0.05 | −0.001 | 0.001 | −0.004 | met, extracted |
-| core area (µm²) | ≤ 100,000 | 86,089 | | | met |
+| core area (µm²) | ≤ 100,000 | 94,024 | | | met |
 
 The block rows are the design's own budgets, on short benches of one block each, with the blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | ota_gm (µS) | 2.5 to 3.9 | 3.27 | 3.09 | 3.47 | met |
-| ota_phase (deg), from N as OTA2 is driven | ≤ 0.12 | 0.071 | 0.052 | 0.091 | met |
-| ota_rout (MOhm), Z at VCM | ≥ 100 | 596 | 625 | 554 | met |
-| ota_rout_low (MOhm), Z at VCM − 0.25 V | ≥ 100 | 666 | 724 | 607 | met |
-| ota_rout_high (MOhm), Z at VCM + 0.25 V | ≥ 100 | 414 | 267 | 438 | met |
-| ota_rout_high_hot (MOhm), the same at 1.7 V and 70 °C | ≥ 100 | 152 | 137 | 163 | met |
-| ota_current (µA) | ≤ 5 at tt | 4.57 | | | met |
-| ota_gm_match (σ/mean, 30 samples) | ≤ 0.0071 | 0.0042 | | | met |
-| follower_gain | ≥ 0.95 | 0.950 | 0.951 | 0.948 | open |
-| follower_hd2 (%) | ≤ 0.3 | 0.199 | 0.201 | 0.200 | met |
-| follower_current (µA) | ≤ 10 at tt | 9.81 | | | met |
-| gm3_range_top (gm3·R) | ≥ 2 | 3.00 | 3.51 | 2.43 | met |
-| gm3_h3 (%) | ≤ 8 | 3.39 | 3.91 | 2.71 | met |
-| gm3_gout (nS) | ≤ 20 | 7.84 | 7.93 | 8.26 | met |
-| detector_error (mV) | ±10 | −0.05 | 0.54 | −0.84 | met |
+| ota_phase (deg), from N as OTA2 is driven | ≤ 0.12 | 0.072 | 0.054 | 0.091 | met |
+| ota_rout (MOhm), Z at VCM | ≥ 100 | 605 | 632 | 567 | met |
+| ota_rout_low (MOhm), Z at VCM − 0.25 V | ≥ 100 | 674 | 730 | 619 | met |
+| ota_rout_high (MOhm), Z at VCM + 0.25 V | ≥ 100 | 424 | 278 | 450 | met |
+| ota_rout_high_hot (MOhm), the same at 1.7 V and 70 °C | ≥ 100 | 163 | 149 | 173 | met |
+| ota_offset (nA), Z current at balance | ±20 | −3.7 | −8.8 | −1.5 | met |
+| ota_current (µA) | ≤ 5 at tt | 4.50 | | | met |
+| ota_gm_match (σ/mean, 30 samples) | ≤ 0.0071 | 0.0041 | | | met |
+| node1_h2 (%), node 1's H2 from its blocks at the loop's DC levels | ≤ 0.056 | 0.013 | 0.039 | 0.015 | met |
+| follower_gain | ≥ 0.95 | 0.989 | 0.988 | 0.989 | met |
+| follower_gain_swing, IN at VCM ± 0.25 V | ≥ 0.95 | 0.988 | 0.986 | 0.987 | met |
+| follower_hd2 (%) | ≤ 0.3 | 0.042 | 0.050 | 0.037 | met |
+| follower_thd (%) | ≤ 0.05 | 0.042 | 0.051 | 0.038 | open |
+| follower_overshoot (%), 20 mV steps | ≤ 10 | 7.6 | 9.3 | 9.8 | met |
+| follower_current (µA), load included | ≤ 10 at tt | 9.87 | | | met |
+| follower_off_output (mV), EN low | ≤ 1 | 0.0001 | 0.00005 | 0.0076 | met |
+| follower_off_current (nA), EN low | ≤ 50 | 0.023 | 0.012 | 1.5 | met |
+| follower_start (µs), OUT settled after EN | ≤ 5 | 1.44 | 1.52 | 1.35 | met |
+| gm3_range_top (gm3·R) | ≥ 2 | 2.91 | 3.38 | 2.36 | met |
+| gm3_h3 (%) | ≤ 1.5 | 0.84 | 0.98 | 0.67 | met |
+| gm3_gout (nS) | ≤ 20 | 14.8 | 15.1 | 15.0 | met |
+| detector_error (mV) | ±10 | 0.45 | 1.14 | −0.42 | met |
+| detector_step (%), 2 mV step of VO1's amplitude | ≤ 10 | 0.49 | 0.64 | 0.32 | met |
+| replica_step (%), 2 mV step of VREF | ≤ 10 | 3.66 | 2.53 | 4.76 | met |
 | detector_current (µA) | ≤ 4 at tt | 1.37 | | | met |
-| reenable (ms), extracted core | ≤ 1.0 | 0.484 | 0.179 | 0.425 | met |
-| agc_preset (nA) | 120 to 180 | 153 | 149 | 158 | met |
-| agc_top (nA) | ≥ 300 | 350 | 347 | 348 | met |
-| agc_bottom (nA) | ≤ 50 | 15.5 | 12.0 | 18.9 | met |
-| agc_current (µA) | ≤ 2 at tt | 1.17 | | | met |
-| agc_loop_overshoot (%) | ≤ 10 | 2.95 | 0.13 | 6.37 | met |
+| agc_preset (nA) | 120 to 180 | 149 | 166 | 169 | met |
+| agc_top (nA) | ≥ 300 | 347 | 344 | 345 | met |
+| agc_bottom (nA) | ≤ 50 | 15.3 | 12.1 | 18.5 | met |
+| agc_current (µA) | ≤ 2 at tt | 1.20 | | | met |
+| agc_loop_overshoot (%) | ≤ 10 | 3.24 | 0.18 | 6.37 | met |
 | bias_current (µA) | ≤ 4 at tt | 3.28 | | | met |
 | bias_output_low (nA) | ≥ 225 | 251.7 | 251.2 | 252.3 | met |
 | bias_output_high (nA) | ≤ 275 | 253.1 | 252.5 | 253.8 | met |
 | bias_off (nA) | ≤ 1 | 0.002 | 0.002 | 0.034 | met |
 | bias_start (µs) | ≤ 10 | 1.73 | 1.70 | 1.83 | met |
-| gm_balance (%), Gm2 against Gm1 biased by the bias block, extracted core | ±1 | −0.016 | 0.000 | −0.030 | met |
-| standby_current (µA), EN low, loads included, extracted core | ≤ 20 | 15.53 | 14.62 | 16.69 | met |
+| por_threshold_rise (V) | 1.55 to 1.65 | 1.571 | 1.572 | 1.571 | met |
+| por_threshold_fall (V) | ≥ 1.5 | 1.533 | 1.534 | 1.532 | met |
+| por_hysteresis (mV) | ≥ 20 | 38.7 | 38.7 | 38.6 | met |
+| por_release (µs), ENI to REL | 80 to 200 | 112 | 126 | 98 | met |
+| por_current (µA), EN high | ≤ 1 at tt | 0.58 | | | met |
+| por_off (nA), EN low | ≤ 10 | 0.04 | 0.03 | 1.3 | met |
+| standby_unloaded (µA), outputs unloaded | ≤ 1 | 0.0003 | 0.0002 | 0.0057 | met |
+| gm_balance (%), Gm2 against Gm1 biased by the bias block, extracted core | ±1 | −0.011 | 0.004 | −0.024 | met |
+
+follower_thd misses by 2 % at ss_cold. The compensation of the follower's internal node takes its current from the follower device, so its distortion grows with the compensation capacitance, and three compensation networks were tried (the failure note on the follower compensation). The row stays open in `signoff/pending` with that figure.
 
 Three faults are planted in copies of the project, and each is caught. In `bias` the pull-up of the cascode gate is driven from the inverted enable, which fails bias_output_low. In `bias` again, the mirror that feeds OTA2's bias gets a second unit, so OTA2 runs at twice its current, Gm2 rises 10 % and the model's frequency with it, which fails gm_balance on the model bench. In the core layout one letter of the capacitor array's common-centroid pattern is mistyped, so a unit of C2 lands on node 1, which fails LVS.
 
@@ -95,46 +128,47 @@ What is still open, with its figure and reason, is listed in `signoff/pending`, 
 
 ### Model
 
-`model/napquad.va` is a Verilog-A model of the oscillator for OpenVAF (`make model`). The model bench (`model` in `signoff/napquad.toml`) measures the core's parameters on the extracted core at each corner, with the core biased by the bias block, runs the model with them and runs the transistor oscillator beside it. The same CI run gave the figures below. The model's long spectra and amplitude-loop sweeps are in the model records (`doc/model-records.md`), and the datasheet tells how to use the model.
+`model/napquad.va` is a Verilog-A model of the oscillator for OpenVAF (`make model`). The model bench (`model` in `signoff/napquad.toml`) measures the core's parameters on the extracted core at each corner, with the core biased by the bias block, runs the model with them and runs the transistor oscillator beside it. The same sign-off run gave the figures below. The model's long spectra and amplitude-loop sweeps in the model records (`doc/model-records.md`) were made on the first drawing of the core and have not been run again, and the datasheet tells how to use the model.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model's frequency (kHz) | 48.41 | 40.93 | 57.72 |
-| Transistors' frequency, extracted core (kHz) | 48.15 | 40.72 | 57.39 |
-| freq_error_pct (%) | 0.548 | 0.516 | 0.578 |
-| Model's phase error (deg) | 0.040 | 0.044 | 0.038 |
-| Model's amplitude (mV) | 200.7 | 201.0 | 200.4 |
-| Model's settling from EN (ms), transistors' in brackets | 0.64 (0.44) | 0.78 (0.42) | 0.38 (0.43) |
+| Model's frequency (kHz) | 48.83 | 41.24 | 58.32 |
+| Transistors' frequency, extracted core (kHz) | 48.66 | 41.09 | 58.12 |
+| freq_error_pct (%) | 0.359 | 0.367 | 0.342 |
+| Model's phase error (deg) | 0.003 | 0.001 | 0.006 |
+| Model's amplitude (mV) | 200.6 | 200.9 | 200.4 |
+| Model's settling from EN (ms), transistors' in brackets | 0.60 (0.61) | 0.73 (0.63) | 0.26 (0.58) |
 
-The model's phase error holds only the G2 term, because its OTAs have no excess phase. Its amplitude loop carries the design values of the detector and the AGC, so its settling differs from the transistors' by up to 0.36 ms.
+The model's phase error holds only the G2 term, because its OTAs have no excess phase, and G2 is now 0.07 to 0.39 nS. Its amplitude loop carries the design values of the detector and the AGC and has no power-on hold, so its settling differs from the transistors' by up to 0.32 ms.
 
 ### Standard library
 
-`make stdlib` runs the whole circuit at tt through the kit's standard ngspice library, with the core as its schematic. The same CI run printed the figures below. The kit's standard library gives each `res_high_po_0p35` segment about 3.6 kΩ more than the sign-off library does (33.3 kΩ against 29.7 kΩ for a 29.6 µm segment at tt), so each OTA's Rs is about 12 % higher and the frequency lower.
+`make stdlib` runs the whole circuit at tt through the kit's standard ngspice library, with the core as its schematic. The CI run printed the figures below. The kit's standard library gives each `res_high_po_0p35` segment about 3.6 kΩ more than the sign-off library does (33.3 kΩ against 29.7 kΩ for a 29.6 µm segment at tt), so each OTA's Rs is about 12 % higher and the frequency lower.
 
 | Figure | Standard library, schematic | Sign-off library, extracted core |
 |---|---|---|
-| Frequency (kHz) | 45.58 | 48.15 |
-| Phase error (deg) | 0.067 | 0.136 |
-| THD (%) | 0.378 | 0.361 |
-| Amplitude (mV) | 211.8 | 200.0 |
-| Settling (ms) | 0.489 | 0.443 |
-| Supply current (µA) | 34.2 | 34.2 |
-| Quadrature cycles | 21 | 23 |
+| Frequency (kHz) | 45.98 | 48.66 |
+| Phase error (deg) | 0.015 | 0.022 |
+| THD of VO1 (%) | 0.094 | 0.108 |
+| THD of VO2 (%) | 0.099 | 0.123 |
+| Amplitude (mV) | 212.4 | 200.5 |
+| Settling (ms) | 0.661 | 0.612 |
+| Supply current (µA) | 35.0 | 35.0 |
+| Quadrature cycles | 22 | 23 |
 
 ### Crossings
 
-`make crossings` (outside CI) ran every block's shortest bench, the core's admittance bench and `osc` once at each of seven crossings of process, supply, temperature and passives on 2026-12-25. Every figure is in the generated crossing runs document (`doc/crossings.md`). The frequency misses the window at two of them, as the plan expected, because the passives and the temperature move Gm/C the same way there and no gm·Rs/2 closes the spread. The later trim is the answer.
+`make crossings` (outside CI) ran every block's shortest bench, the core's admittance bench and `osc` once at each of seven crossings of process, supply, temperature and passives on 2026-12-25. Every figure is in the generated crossing runs document (`doc/crossings.md`). The frequency misses the window at three of them, because the passives and the temperature move Gm/C the same way there and no gm·Rs/2 closes the spread. The later trim is the answer. At the two cold, low-passive crossings the THD also misses the design's 0.15 % targets, though it stays far inside the specification's 1 %.
 
-| Crossing | Frequency (kHz) | Phase error (deg) | Amplitude (mV) | Other misses |
-|---|---|---|---|---|
-| ss, 1.7 V, 0 °C, low passives | 63.64 (missed) | 0.231 | 201.7 | |
-| ss, 1.7 V, 70 °C, high passives | 38.42 | 0.090 | 198.7 | follower_gain 0.9458 |
-| ff, 1.7 V, 70 °C, low passives | 57.31 | 0.208 | 197.9 | follower_gain 0.9472 |
-| ff, 1.7 V, 70 °C, high passives | 36.55 (missed) | 0.069 | 197.8 | follower_gain 0.9472 |
-| ff, 1.9 V, 0 °C, high passives | 38.76 | 0.069 | 201.0 | |
-| tt, 1.8 V, 0 °C, low passives | 62.41 | 0.219 | 201.3 | |
-| tt, 1.8 V, 70 °C, high passives | 37.52 | 0.088 | 198.3 | follower_gain 0.9468 |
+| Crossing | Frequency (kHz) | Phase error (deg) | THD VO1, VO2 (%) | Amplitude (mV) | Other misses |
+|---|---|---|---|---|---|
+| ss, 1.7 V, 0 °C, low passives | 64.41 (missed) | 0.046 | 0.203, 0.210 | 202.3 | |
+| ss, 1.7 V, 70 °C, high passives | 38.79 | 0.047 | 0.082, 0.097 | 199.1 | |
+| ff, 1.7 V, 70 °C, low passives | 58.03 | 0.020 | 0.139, 0.1496 | 198.4 | |
+| ff, 1.7 V, 70 °C, high passives | 36.89 (missed) | 0.063 | 0.061, 0.079 | 198.2 | |
+| ff, 1.9 V, 0 °C, high passives | 39.11 | 0.065 | 0.071, 0.082 | 201.5 | follower_overshoot 11.1 % |
+| tt, 1.8 V, 0 °C, low passives | 63.17 (missed) | 0.029 | 0.177, 0.187 | 201.8 | |
+| tt, 1.8 V, 70 °C, high passives | 37.88 | 0.052 | 0.071, 0.085 | 198.7 | |
 
 ## Pins
 
@@ -149,7 +183,9 @@ The model's phase error holds only the G2 term, because its OTAs have no excess 
 
 ## Layout of the core
 
-The core (both VDBAs, gm3, C1, C2, R, the park switch and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid 4 × 4 array with a ring of dummies on VSS, at 20 % top-plate coverage, and node 1 and node 2 are collected in alternate gaps between the rows and leave on opposite sides. The two OTAs' Rs and RPB segments are interleaved in one resistor bank with dummy ends, and both input pairs sit ABBA in isolated p-wells in one deep n-well. The followers are multi-finger in their own isolated p-wells beside their nodes. R is sixteen 202 µm units with its tap after the twelfth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
+The core (both VDBAs, gm3, C1, C2, R, the two park switches and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. One OTA is drawn once as a cell and placed mirrored about the core's vertical axis, so each input pair sits in its own half and the fold and Z nodes stay inside their OTA. The pairs are ABBA in isolated p-wells, and the two OTAs' Rs and RPB segments form two interleaved banks with dummy ends on the axis. Every Z spine has VSS on one side and VDD on the other, and every row of single-finger units ends in dummies. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies on VSS, at 20 % top-plate coverage. The capacitor rows are 35.6 µm apart, so node 1 and node 2 leave on opposite sides and every node bus stays 4.7 µm from the other node's top plates. Each follower is one block, drawn once and mirrored, beside its node, with its follower device in an isolated p-well and its compensation capacitors in an n-well of their own. R is sixteen 202 µm units with its tap after the fourteenth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
+
+The script has no router, packer or stacker, and it reads the generators' ring offsets from each placed cell's box. It is 743 lines, longer than the short script that the plan asks for, and that is listed in `signoff/pending`.
 
 ![Core layout](doc/core-layout.png)
 
@@ -172,9 +208,9 @@ make plots      # the datasheet's plots from their own osc runs
 make datasheet  # the datasheet's characteristics table from the last signoff run
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took 6 min 29 s of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took CI_TIME of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
 
-Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 88 s on one core on 2026-12-25.
+Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 90 s on one core on 2026-12-25.
 
 The crossings are corners that pair the passives against temperature, supply and process, which the three sign-off corners do not cover. They are defined in `crossings/`, outside `signoff/`, so CI does not run them. `make crossings` runs the shortest bench of each block, the core admittance bench and `osc` once at each of them, four runs at once, and rewrites the generated crossing runs document (`doc/crossings.md`) with every figure and row verdict that `signoff sim` printed. It took 2.3 min on 2026-12-25.
 
@@ -201,4 +237,4 @@ The crossings are corners that pair the passives against temperature, supply and
 
 ## Later work
 
-The 10 to 100 kHz frequency trim is the next part. A degenerated pair cannot be tuned over that range by its bias current. With x = gm·Rs/2 the transconductance goes as x/(1 + x)/Rs, so at x = 3 an unlimited tail raises it only 1.33 times, and reaching 10 kHz takes about 17 times less bias, which leaves gm3 too little tail to hold 200 mV on 10 pF. The trim will therefore be a current-steering stage at each OTA's fold node, whose split is set by a trim current, so that no mirror enters the signal path. The steering pair moves Gm by about 1.5 % per mV of its offset, so it is sized from the ratio budget first (about 400 µm² a device), and its fold-node pole is checked at 10, 50 and 100 kHz before the core is redrawn with it. The same trim will bring the two crossings that miss the frequency window back inside it.
+The 10 to 100 kHz frequency trim is the next part, built on this floorplan. A degenerated pair cannot be tuned over that range by its bias current. With x = gm·Rs/2 the transconductance goes as x/(1 + x)/Rs, so at x = 3 an unlimited tail raises it only 1.33 times, and reaching 10 kHz takes about 17 times less bias, which leaves gm3 too little tail to hold 200 mV on 10 pF. The trim will therefore be an NFET steering pair between each input pair's drain and its fold node, whose split is set by a trim current through a translinear control, with the PFET cascode into Z kept so that Z keeps its output resistance. The steering pair moves Gm by about 1.5 % per mV of its offset, so it is sized from the ratio budget first, and its pole is checked at 10, 50 and 100 kHz before the core is redrawn with it. The same trim will bring the three crossings that miss the frequency window back inside it.

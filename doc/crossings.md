@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit 855048c, in 2.5 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit ade06e5 with uncommitted changes, in 2.9 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
 Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
@@ -25,16 +25,9 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 - osc at tt_cold_low: frequency missed, 63.1666 kHz (at least 37.5, at most 62.5) at tt_cold_low.
 - osc at tt_cold_low: thd_target missed, 0.176716 % (at most 0.15) at tt_cold_low.
 - osc at tt_cold_low: thd_vo2_target missed, 0.186607 % (at most 0.15) at tt_cold_low.
-- follower at ss_cold_low: the run failed (out_off=4.9829e-08, idd_off=-1.2218e-11, fol_off_out_mv=4.9829e-05, fol_off_idd_na=0.012218, out_on=0.5445, fol_start_us=1.5339, qin=4.955e-13, fol_gate_charge_pc=0.4955, b1=0.5445, p1=0.5655, f1=0.56425, p2=0.54283, f2=0.5445, b3=0.77152, p3=0.79259, f3=0.79124, p4=0.77002, f4=0.77152, b5=0.29762, p5=0.31872, f5=0.31737, p6=0.29581, f6=0.29762, fol_overshoot_vcm_pct=8.4316, fol_overshoot_high_pct=7.6375, fol_overshoot_low_pct=9.1976, fol_overshoot_pct=9.1976, fol_gain=0.98785, fol_phase_deg=0.35134, fol_cin_ff=24.304 and 5 more).
-- follower at ss_hot_high: the run failed (out_off=2.7872e-07, idd_off=-4.2465e-11, fol_off_out_mv=0.00027872, fol_off_idd_na=0.042465, out_on=0.59523, fol_start_us=1.4817, qin=5.3127e-13, fol_gate_charge_pc=0.53127, b1=0.59523, p1=0.61599, f1=0.61499, p2=0.5941, f2=0.59523, b3=0.82246, p3=0.84367, f3=0.8422, p4=0.82131, f4=0.82246, b5=0.34821, p5=0.36879, f5=0.36796, p6=0.3469, f6=0.34821, fol_overshoot_vcm_pct=5.7279, fol_overshoot_high_pct=7.4579, fol_overshoot_low_pct=6.5942, fol_overshoot_pct=7.4579, fol_gain=0.98845, fol_phase_deg=0.45979, fol_cin_ff=23.35 and 5 more).
-- follower at ff_hot_1v7_low: the run failed (out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3437, qin=5.7279e-13, fol_gate_charge_pc=0.57279, b1=0.63671, p1=0.65788, f1=0.65647, p2=0.635, f2=0.63671, b3=0.86393, p3=0.88511, f3=0.88369, p4=0.86237, f4=0.86393, b5=0.38987, p5=0.41116, f5=0.4096, p6=0.38793, f6=0.38987, fol_overshoot_vcm_pct=8.6953, fol_overshoot_high_pct=7.9087, fol_overshoot_low_pct=9.7958, fol_overshoot_pct=9.7958, fol_gain=0.98817, fol_phase_deg=0.38992, fol_cin_ff=24.235 and 5 more).
 - follower at ff_hot_1v7_low: follower_current missed, 10.40462 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
-- follower at ff_hot_1v7_high: the run failed (out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3673, qin=5.7295e-13, fol_gate_charge_pc=0.57295, b1=0.63671, p1=0.65762, f1=0.65647, p2=0.63561, f2=0.63671, b3=0.86393, p3=0.88537, f3=0.88369, p4=0.86273, f4=0.86393, b5=0.38987, p5=0.41043, f5=0.4096, p6=0.38861, f6=0.38987, fol_overshoot_vcm_pct=5.7835, fol_overshoot_high_pct=8.5242, fol_overshoot_low_pct=6.3689, fol_overshoot_pct=8.5242, fol_gain=0.98806, fol_phase_deg=0.45026, fol_cin_ff=24.295 and 5 more).
 - follower at ff_hot_1v7_high: follower_current missed, 10.40465 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
-- follower at ff_cold_high: the run failed (out_off=8.6572e-08, idd_off=-2.6205e-11, fol_off_out_mv=8.6572e-05, fol_off_idd_na=0.026205, out_on=0.58724, fol_start_us=1.3816, qin=5.4042e-13, fol_gate_charge_pc=0.54042, b1=0.58724, p1=0.60842, f1=0.60701, p2=0.58613, f2=0.58724, b3=0.8146, p3=0.83656, f3=0.83437, p4=0.81329, f4=0.8146, b5=0.34014, p5=0.36057, f5=0.3599, p6=0.33896, f6=0.34014, fol_overshoot_vcm_pct=7.1051, fol_overshoot_high_pct=11.105, fol_overshoot_low_pct=5.9623, fol_overshoot_pct=11.105, fol_gain=0.98875, fol_phase_deg=0.38233, fol_cin_ff=23.85 and 5 more).
 - follower at ff_cold_high: follower_overshoot missed, 11.10476 % (at most 10) at ff_cold_high.
-- follower at tt_cold_low: the run failed (out_off=4.8047e-08, idd_off=-1.4024e-11, fol_off_out_mv=4.8047e-05, fol_off_idd_na=0.014024, out_on=0.56596, fol_start_us=1.4573, qin=5.1718e-13, fol_gate_charge_pc=0.51718, b1=0.56596, p1=0.58696, f1=0.58573, p2=0.56435, f2=0.56596, b3=0.79322, p3=0.81436, f3=0.81298, p4=0.79175, f4=0.79322, b5=0.31894, p5=0.34, f5=0.33869, p6=0.31715, f6=0.31894, fol_overshoot_vcm_pct=8.1843, fol_overshoot_high_pct=7.4834, fol_overshoot_low_pct=9.061, fol_overshoot_pct=9.061, fol_gain=0.98852, fol_phase_deg=0.33876, fol_cin_ff=23.696 and 5 more).
-- follower at tt_hot_high: the run failed (out_off=1.2919e-06, idd_off=-2.1833e-10, fol_off_out_mv=0.0012919, fol_off_idd_na=0.21833, out_on=0.61669, fol_start_us=1.4159, qin=5.5357e-13, fol_gate_charge_pc=0.55357, b1=0.61669, p1=0.63753, f1=0.63646, p2=0.61558, f2=0.61669, b3=0.84403, p3=0.86538, f3=0.8638, p4=0.84287, f4=0.84403, b5=0.36964, p5=0.3902, f5=0.38939, p6=0.36837, f6=0.36964, fol_overshoot_vcm_pct=5.6342, fol_overshoot_high_pct=7.975, fol_overshoot_low_pct=6.4271, fol_overshoot_pct=7.975, fol_gain=0.9887, fol_phase_deg=0.45059, fol_cin_ff=23.306 and 5 more).
 - follower at tt_hot_high: follower_current missed, 10.19368 uA (at most 10) at tt_hot_high, a row set at tt only.
 
 ## Figures
@@ -93,7 +86,37 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
-| run | **failed** | **failed** | **failed** | **failed** | **failed** | **failed** | **failed** |
+| run | ran | ran | ran | ran | ran | ran | ran |
+| out_off | 4.9829e-08 | 2.7872e-07 | 8.147e-06 | 8.147e-06 | 8.6572e-08 | 4.8047e-08 | 1.2919e-06 |
+| idd_off | -1.2218e-11 | -4.2465e-11 | -1.4545e-09 | -1.4545e-09 | -2.6205e-11 | -1.4024e-11 | -2.1833e-10 |
+| fol_off_out_mv | 4.9829e-05 | 0.00027872 | 0.008147 | 0.008147 | 8.6572e-05 | 4.8047e-05 | 0.0012919 |
+| fol_off_idd_na | 0.012218 | 0.042465 | 1.4545 | 1.4545 | 0.026205 | 0.014024 | 0.21833 |
+| out_on | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
+| fol_start_us | 1.5339 | 1.4817 | 1.3437 | 1.3673 | 1.3816 | 1.4573 | 1.4159 |
+| qin | 4.955e-13 | 5.3127e-13 | 5.7279e-13 | 5.7295e-13 | 5.4042e-13 | 5.1718e-13 | 5.5357e-13 |
+| fol_gate_charge_pc | 0.4955 | 0.53127 | 0.57279 | 0.57295 | 0.54042 | 0.51718 | 0.55357 |
+| b1 | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
+| p1 | 0.5655 | 0.61599 | 0.65788 | 0.65762 | 0.60842 | 0.58696 | 0.63753 |
+| f1 | 0.56425 | 0.61499 | 0.65647 | 0.65647 | 0.60701 | 0.58573 | 0.63646 |
+| p2 | 0.54283 | 0.5941 | 0.635 | 0.63561 | 0.58613 | 0.56435 | 0.61558 |
+| f2 | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
+| b3 | 0.77152 | 0.82246 | 0.86393 | 0.86393 | 0.8146 | 0.79322 | 0.84403 |
+| p3 | 0.79259 | 0.84367 | 0.88511 | 0.88537 | 0.83656 | 0.81436 | 0.86538 |
+| f3 | 0.79124 | 0.8422 | 0.88369 | 0.88369 | 0.83437 | 0.81298 | 0.8638 |
+| p4 | 0.77002 | 0.82131 | 0.86237 | 0.86273 | 0.81329 | 0.79175 | 0.84287 |
+| f4 | 0.77152 | 0.82246 | 0.86393 | 0.86393 | 0.8146 | 0.79322 | 0.84403 |
+| b5 | 0.29762 | 0.34821 | 0.38987 | 0.38987 | 0.34014 | 0.31894 | 0.36964 |
+| p5 | 0.31872 | 0.36879 | 0.41116 | 0.41043 | 0.36057 | 0.34 | 0.3902 |
+| f5 | 0.31737 | 0.36796 | 0.4096 | 0.4096 | 0.3599 | 0.33869 | 0.38939 |
+| p6 | 0.29581 | 0.3469 | 0.38793 | 0.38861 | 0.33896 | 0.31715 | 0.36837 |
+| f6 | 0.29762 | 0.34821 | 0.38987 | 0.38987 | 0.34014 | 0.31894 | 0.36964 |
+| fol_overshoot_vcm_pct | 8.4316 | 5.7279 | 8.6953 | 5.7835 | 7.1051 | 8.1843 | 5.6342 |
+| fol_overshoot_high_pct | 7.6375 | 7.4579 | 7.9087 | 8.5242 | 11.105 | 7.4834 | 7.975 |
+| fol_overshoot_low_pct | 9.1976 | 6.5942 | 9.7958 | 6.3689 | 5.9623 | 9.061 | 6.4271 |
+| fol_overshoot_pct | 9.1976 | 7.4579 | 9.7958 | 8.5242 | 11.105 | 9.061 | 7.975 |
+| fol_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98875 | 0.98852 | 0.9887 |
+| fol_phase_deg | 0.35134 | 0.45979 | 0.38992 | 0.45026 | 0.38233 | 0.33876 | 0.45059 |
+| fol_cin_ff | 24.304 | 23.35 | 24.235 | 24.295 | 23.85 | 23.696 | 23.306 |
 | row follower_gain (at least 0.95) | met | met | met | met | met | met | met |
 | row follower_hd2 (at most 0.3) | met | met | met | met | met | met | met |
 | row follower_current (at most 10), set at tt only | met | met | **missed** | **missed** | met | met | **missed** |
@@ -103,16 +126,6 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | row follower_off_output (at most 1) | met | met | met | met | met | met | met |
 | row follower_off_current (at most 50) | met | met | met | met | met | met | met |
 | row follower_start (at most 5) | met | met | met | met | met | met | met |
-
-Failed runs:
-
-- ss_cold_low: out_off=4.9829e-08, idd_off=-1.2218e-11, fol_off_out_mv=4.9829e-05, fol_off_idd_na=0.012218, out_on=0.5445, fol_start_us=1.5339, qin=4.955e-13, fol_gate_charge_pc=0.4955, b1=0.5445, p1=0.5655, f1=0.56425, p2=0.54283, f2=0.5445, b3=0.77152, p3=0.79259, f3=0.79124, p4=0.77002, f4=0.77152, b5=0.29762, p5=0.31872, f5=0.31737, p6=0.29581, f6=0.29762, fol_overshoot_vcm_pct=8.4316, fol_overshoot_high_pct=7.6375, fol_overshoot_low_pct=9.1976, fol_overshoot_pct=9.1976, fol_gain=0.98785, fol_phase_deg=0.35134, fol_cin_ff=24.304 and 5 more
-- ss_hot_high: out_off=2.7872e-07, idd_off=-4.2465e-11, fol_off_out_mv=0.00027872, fol_off_idd_na=0.042465, out_on=0.59523, fol_start_us=1.4817, qin=5.3127e-13, fol_gate_charge_pc=0.53127, b1=0.59523, p1=0.61599, f1=0.61499, p2=0.5941, f2=0.59523, b3=0.82246, p3=0.84367, f3=0.8422, p4=0.82131, f4=0.82246, b5=0.34821, p5=0.36879, f5=0.36796, p6=0.3469, f6=0.34821, fol_overshoot_vcm_pct=5.7279, fol_overshoot_high_pct=7.4579, fol_overshoot_low_pct=6.5942, fol_overshoot_pct=7.4579, fol_gain=0.98845, fol_phase_deg=0.45979, fol_cin_ff=23.35 and 5 more
-- ff_hot_1v7_low: out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3437, qin=5.7279e-13, fol_gate_charge_pc=0.57279, b1=0.63671, p1=0.65788, f1=0.65647, p2=0.635, f2=0.63671, b3=0.86393, p3=0.88511, f3=0.88369, p4=0.86237, f4=0.86393, b5=0.38987, p5=0.41116, f5=0.4096, p6=0.38793, f6=0.38987, fol_overshoot_vcm_pct=8.6953, fol_overshoot_high_pct=7.9087, fol_overshoot_low_pct=9.7958, fol_overshoot_pct=9.7958, fol_gain=0.98817, fol_phase_deg=0.38992, fol_cin_ff=24.235 and 5 more
-- ff_hot_1v7_high: out_off=8.147e-06, idd_off=-1.4545e-09, fol_off_out_mv=0.008147, fol_off_idd_na=1.4545, out_on=0.63671, fol_start_us=1.3673, qin=5.7295e-13, fol_gate_charge_pc=0.57295, b1=0.63671, p1=0.65762, f1=0.65647, p2=0.63561, f2=0.63671, b3=0.86393, p3=0.88537, f3=0.88369, p4=0.86273, f4=0.86393, b5=0.38987, p5=0.41043, f5=0.4096, p6=0.38861, f6=0.38987, fol_overshoot_vcm_pct=5.7835, fol_overshoot_high_pct=8.5242, fol_overshoot_low_pct=6.3689, fol_overshoot_pct=8.5242, fol_gain=0.98806, fol_phase_deg=0.45026, fol_cin_ff=24.295 and 5 more
-- ff_cold_high: out_off=8.6572e-08, idd_off=-2.6205e-11, fol_off_out_mv=8.6572e-05, fol_off_idd_na=0.026205, out_on=0.58724, fol_start_us=1.3816, qin=5.4042e-13, fol_gate_charge_pc=0.54042, b1=0.58724, p1=0.60842, f1=0.60701, p2=0.58613, f2=0.58724, b3=0.8146, p3=0.83656, f3=0.83437, p4=0.81329, f4=0.8146, b5=0.34014, p5=0.36057, f5=0.3599, p6=0.33896, f6=0.34014, fol_overshoot_vcm_pct=7.1051, fol_overshoot_high_pct=11.105, fol_overshoot_low_pct=5.9623, fol_overshoot_pct=11.105, fol_gain=0.98875, fol_phase_deg=0.38233, fol_cin_ff=23.85 and 5 more
-- tt_cold_low: out_off=4.8047e-08, idd_off=-1.4024e-11, fol_off_out_mv=4.8047e-05, fol_off_idd_na=0.014024, out_on=0.56596, fol_start_us=1.4573, qin=5.1718e-13, fol_gate_charge_pc=0.51718, b1=0.56596, p1=0.58696, f1=0.58573, p2=0.56435, f2=0.56596, b3=0.79322, p3=0.81436, f3=0.81298, p4=0.79175, f4=0.79322, b5=0.31894, p5=0.34, f5=0.33869, p6=0.31715, f6=0.31894, fol_overshoot_vcm_pct=8.1843, fol_overshoot_high_pct=7.4834, fol_overshoot_low_pct=9.061, fol_overshoot_pct=9.061, fol_gain=0.98852, fol_phase_deg=0.33876, fol_cin_ff=23.696 and 5 more
-- tt_hot_high: out_off=1.2919e-06, idd_off=-2.1833e-10, fol_off_out_mv=0.0012919, fol_off_idd_na=0.21833, out_on=0.61669, fol_start_us=1.4159, qin=5.5357e-13, fol_gate_charge_pc=0.55357, b1=0.61669, p1=0.63753, f1=0.63646, p2=0.61558, f2=0.61669, b3=0.84403, p3=0.86538, f3=0.8638, p4=0.84287, f4=0.84403, b5=0.36964, p5=0.3902, f5=0.38939, p6=0.36837, f6=0.36964, fol_overshoot_vcm_pct=5.6342, fol_overshoot_high_pct=7.975, fol_overshoot_low_pct=6.4271, fol_overshoot_pct=7.975, fol_gain=0.9887, fol_phase_deg=0.45059, fol_cin_ff=23.306 and 5 more
 
 ### gm3 (negres)
 

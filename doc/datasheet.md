@@ -8,11 +8,11 @@ napquad delivers two 200 mV peak sines at about 50 kHz, VO2 leading VO1 by 90°,
 |---|---|---|
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | 0 V |
-| EN | input | high runs the oscillator once VDD has passed the power-on threshold; low parks it and stops its bias |
+| EN | input | high runs the oscillator once VDD has passed the power-on threshold, and may be tied to VDD; low turns every block off and pulls VO1 and VO2 to VSS |
 | IREF | input | 1 µA sunk into the bias block's diode-connected NFET |
 | VCM | input | common mode of both outputs' swing, 1.0 V |
 | VREF | input | amplitude reference, the peak amplitude of VO1 is VREF − VCM |
-| VO1 | output | sine, node 1 through a source follower, DC about 0.62 V at tt |
+| VO1 | output | sine, node 1 through a super source follower, DC about 0.59 V at tt |
 | VO2 | output | sine leading VO1 by 90°, node 2 through a matched follower |
 
 ## Operating conditions
@@ -28,6 +28,7 @@ The figures below hold under these conditions, which are those of every bench (`
 | VREF − VCM, through 10 kΩ | 150 | 200 | 250 | mV |
 | Load on VO1 and on VO2 | | 10 pF in parallel with 100 kΩ | | |
 | EN edge, through 1 kΩ | | 10 | | ns |
+| VCM present before VDD reaches | 1.5 | | | V |
 
 The range of VREF − VCM is the one that the model's amplitude-loop sweep covers (see Model). The locked rows are judged at 200 mV only.
 
@@ -39,21 +40,31 @@ The oscillator is two integrators in a loop. OTA 1 drives node 1 with +Gm1·v2 a
 
 and each Gm is set by its degeneration resistor Rs, as Gm = (2/Rs)·x/(1 + x) with x = gm·Rs/2 of the input pair (about 3 here). The resistor R loads node 1 and gm3 cancels it. Oscillation holds at gm3·R = 1, and gm3 does not enter f0, so the amplitude loop trims gm3's tail and leaves the frequency alone.
 
-While EN is low, a long-channel switch holds node 2 at VREF, a second one holds node 1 at VCM, the detector is reset and the bias block, the detector and the AGC are off. EN may rise after VDD or be tied to it. A supply-good hold (`cells/poweron.spice`) raises the internal enable ENI once EN is high and VDD has passed its threshold. ENI turns on the bias block and the followers' bias. About 110 µs later the hold raises REL, which opens both switches, starts the OTAs and gm3 at the AGC's preset of about 150 nA, releases the detector and starts the AGC's own 40 µs timer for the preset. The delay lets the AGC's reference charge its 20 pF zero capacitor, which is empty after every enable. The loop therefore starts from the target amplitude without needing noise to start, whichever way it was powered. At tt the amplitude then overshoots to about 260 mV and settles from above, as the start-up plot below shows.
+While EN is low, a long-channel switch holds node 2 at VREF, a second one holds node 1 at VCM, the detector is reset and the bias block, the detector and the AGC are off. EN may rise after VDD or be tied to it. A supply-good hold (`cells/poweron.spice`) raises the internal enable ENI once EN is high and VDD has passed its threshold. ENI turns on the bias block and the followers' bias. About 110 µs later the hold raises REL, which opens both switches, starts the OTAs and gm3 at the AGC's preset of about 150 nA, releases the detector and starts the AGC's own 40 µs timer for the preset. The delay lets the AGC's reference charge its 20 pF zero capacitor, which is empty after every enable. The loop therefore starts from the target amplitude without needing noise to start, whichever way it was powered. At tt the amplitude then overshoots to about 260 mV and settles from above, as the start-up plot below shows. When the followers start, just after EN, both outputs rise from VSS and overshoot their resting level by about 0.23 V (VO1) and 0.24 V (VO2), and they are back within 20 mV of it 15 µs and 4 µs after EN (`signoff sim` of the osc bench at tt at commit ade06e5, extracted core). The detector is held until REL, so that step does not reach the amplitude loop, but a circuit that reads VO1 or VO2 during the first microseconds will see it.
 
-| Power-on hold, schematic | tt | ss_cold | ff_hot | Unit |
+| Power-on hold | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| VDD at which ENI rises, slow ramp | 1.572 | 1.572 | 1.571 | V |
+| VDD at which ENI rises, slow ramp | 1.571 | 1.572 | 1.571 | V |
 | VDD at which ENI falls again | 1.533 | 1.534 | 1.532 | V |
 | ENI to REL | 112 | 126 | 98 | µs |
-| Hold current, EN high | 0.58 | 0.50 | 0.66 | µA |
+| Hold current, EN high | 0.58 | | | µA |
 | Hold current, EN low | 0.04 | 0.03 | 1.3 | nA |
-| Settling from VDD at 95 %, 20 µs ramp, EN tied to VDD | 0.578 | 0.612 | 0.534 | ms |
-| Settling from VDD at 95 %, 1 ms ramp, EN tied to VDD | 0.500 | 0.582 | 0.433 | ms |
+| Settling from VDD at 95 %, 20 µs ramp, EN tied to VDD | 0.589 | 0.623 | 0.563 | ms |
+| Settling from VDD at 95 %, 1 ms ramp, EN tied to VDD | 0.511 | | | ms |
 
-The threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio against VCM, so it hardly moves over the corners. VCM must therefore be present before VDD reaches about 1.5 V. Without the hold the oscillator meets its rows at 1.55 V at tt and ss_cold, and with it at 1.6 V, just above the threshold. The figures above come from `signoff sim` on the poweron and powerup benches at commit 8087429 on 2026-12-25, with the core as its schematic.
+The threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio against VCM, so it hardly moves over the corners. VCM must therefore be present before VDD reaches about 1.5 V. Without the hold the oscillator meets its rows at 1.55 V at tt and ss_cold, and with it at 1.6 V, just above the threshold. The power-on time is the settling above: EN may be tied to VDD, and the outputs are regulated within 0.63 ms of VDD reaching 95 % at every corner. The figures come from the sign-off run named in Characteristics, with the core extracted and the hold as its schematic.
 
-With EN low, napquad draws 14.3 µA at tt, all of it into the two 100 kΩ loads, because today's followers stay biased by their loads (VO1 rests near 0.62 V and VO2 near 0.81 V). Without the loads the IP draws 0.33 nA at tt and 3.8 nA at ff_hot. The standby bench takes IREF from a supply of its own, so neither figure holds the reference's current. The followers that turn off with EN low will remove the load current.
+With EN low every block is off and both outputs are pulled to VSS, so the loads draw nothing. The standby current from VDD is 0.28 nA at tt, 0.21 nA at ss_cold and 5.7 nA at ff_hot, loads included. The standby bench feeds IREF from a supply of its own, so these figures do not hold the reference's current, which the bias block sinks to VSS while EN is low.
+
+### Output buffer
+
+Each output is a super source follower. An LVT NFET follower in an isolated p-well carries a constant 3.5 µA from a PFET source, and a PFET output device driven from the follower's drain (node X) supplies the load, so the load's current swing no longer moves the follower's Vgs. X is compensated by 36 kΩ in series with 3.2 pF of MOS capacitance to VDD, with 1 pF from the far side of the resistor to the output, so a step into 10 pF ∥ 100 kΩ overshoots 7.6 to 9.8 %. The follower's gain is 0.988 to 0.989, its own THD at 200 mV and 50 kHz 0.038 to 0.051 %, and it draws 9.87 µA at tt with its load. Its output is settled 1.3 to 1.5 µs after its enable, which is why REL waits for it.
+
+### Distortion and supply rejection
+
+Both outputs are measured. VO1's THD is 0.093 to 0.139 % and VO2's 0.113 to 0.145 % over the sign-off corners. What is left is mostly node 1's third harmonic from the OTAs' compression (−57 dBc at tt on the `node1` bench), because the follower's own distortion is now under 0.05 % and node 1's second harmonic is below −68 dBc. At the cold, low-passive crossings the THD rises to 0.18 to 0.21 %.
+
+A 20 mV, 1 kHz ripple on VDD, applied once the amplitude has settled (`supply` bench), modulates VO1's amplitude by 0.13 to 0.28 % and its frequency by 5.5 to 6.5 Hz peak. The AGC's reference is mirrored from the bias block, so it does not follow the supply.
 
 ![VO1 and VO2 after EN rises, tt](plots/startup.png)
 
@@ -65,59 +76,84 @@ The plots come from the `osc` bench at tt on the extracted core, run by `make pl
 
 ## Characteristics
 
-Each row below is a row of the sign-off configurations, with the least, typical (tt) and greatest value over the three sign-off corners: tt (1.8 V, 27 °C, typical passives), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives). "extracted core" means the whole circuit with the core as Magic extracts it (capacitance only) and the detector, AGC and bias as transistor schematics; "schematic" means a block bench on the block's schematic with junction areas and estimated wire loads; "extracted" means the core alone, extracted; "model against extracted core" compares the Verilog-A model with the extracted core.
+Each row below is a row of the sign-off configurations, with the least, typical (tt) and greatest value over the three sign-off corners: tt (1.8 V, 27 °C, typical passives), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives). "extracted core" means the whole circuit with the core as Magic extracts it (capacitance only) and the power-on hold, detector, AGC and bias as transistor schematics; "schematic" means a block bench on the block's schematic with junction areas and estimated wire loads; "extracted" means the core alone, extracted; "model against extracted core" compares the Verilog-A model with the extracted core.
 
 <!-- characteristics: begin -->
-<!-- Generated by `make datasheet` (scripts/datasheet.py) from `signoff run` of every configuration, commit 907bd8d, 2026-12-25; edit the generator, not this table. -->
+<!-- Generated by `make datasheet` (scripts/datasheet.py) from `signoff run` of every configuration, commit ade06e5 plus uncommitted changes, 2026-12-25; edit the generator, not this table. -->
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source and conditions |
 |---|---|---|---|---|---|---|
-| Quadrature phase error, VO1 against VO2, extracted core | ≤ 1 | 0.07379 | 0.1363 | 0.2217 | deg | extracted core, tt, ss_cold, ff_hot |
-| Amplitude ratio VO1/VO2, mean and 3 sigma of mismatch, no trim | -0.3 to 0.3 | -0.1315 |  | 0.05838 | dB | extracted core, 3sigma of 30 samples at tt |
-| Oscillation frequency before trim | 37.5 to 62.5 | 40.72 | 48.15 | 57.39 | kHz | extracted core, tt, ss_cold, ff_hot |
-| THD of VO1 in steady state | ≤ 1 | 0.293 | 0.361 | 0.4528 | % | extracted core, tt, ss_cold, ff_hot |
-| Regulated amplitude of VO1, peak | 160 to 240 | 198.2 | 200 | 201.2 | mV | extracted core, tt, ss_cold, ff_hot |
-| Amplitude settled within 5% after enable | ≤ 1 | 0.4233 | 0.4427 | 0.4427 | ms | extracted core, tt, ss_cold, ff_hot |
-| Supply current from VDD, loads included | ≤ 60 |  | 34.21 |  | uA | extracted core, tt |
+| Quadrature phase error, VO1 against VO2, extracted core | ≤ 1 | 0.02245 | 0.02245 | 0.05351 | deg | extracted core, tt, ss_cold, ff_hot |
+| Amplitude ratio VO1/VO2, mean and 3 sigma of mismatch, no trim | -0.3 to 0.3 | -0.09951 |  | 0.04843 | dB | extracted core, 3sigma of 30 samples at tt |
+| Oscillation frequency before trim | 37.5 to 62.5 | 41.09 | 48.66 | 58.12 | kHz | extracted core, tt, ss_cold, ff_hot |
+| THD of VO1 in steady state | ≤ 1 | 0.09313 | 0.1084 | 0.1385 | % | extracted core, tt, ss_cold, ff_hot |
+| Regulated amplitude of VO1, peak | 160 to 240 | 198.6 | 200.5 | 201.8 | mV | extracted core, tt, ss_cold, ff_hot |
+| Amplitude settled within 5% after enable | ≤ 1 | 0.577 | 0.6121 | 0.6342 | ms | extracted core, tt, ss_cold, ff_hot |
+| Supply current from VDD, loads included | ≤ 60 |  | 35.01 |  | uA | extracted core, tt |
 | Regulated quadrature cycles in the last 0.5 ms, typical corner | ≥ 15 |  | 23 |  |  | extracted core, tt |
 | Regulated quadrature cycles in the last 0.5 ms | ≥ 15 | 20 | 23 | 28 |  | extracted core, tt, ss_cold, ff_hot |
-| Amplitude overshoot after a 20 mV step of VREF | ≤ 10 | 0.02424 | 0.02424 | 0.1087 | % | extracted core, tt, ss_cold, ff_hot |
-| Verilog-A model against transistors, oscillation frequency | ≤ 3 | 0.5156 | 0.5481 | 0.5775 | % | model against extracted core, tt, ss_cold, ff_hot |
-| Quadrature phase error, extracted core, typical corner (stretch) | ≤ 0.3 |  | 0.1363 |  | deg | extracted core, tt |
-| Gm2 against Gm1 on the extracted core, both biased by the bias block | -1 to 1 | -0.03016 | -0.01584 | 4.83e-04 | % | extracted core, tt, ss_cold, ff_hot |
-| Quadrature phase error in each mismatch sample | ≤ 1 | 0.09647 |  | 0.1885 | deg | extracted core, every one of 30 samples at tt |
-| Regulated amplitude of VO1 in each mismatch sample | 160 to 240 | 186.5 |  | 216.3 | mV | extracted core, every one of 30 samples at tt |
-| OTA transconductance at 50 kHz | 2.5 to 3.9 | 3.087 | 3.27 | 3.472 | uS | schematic, tt, ss_cold, ff_hot |
-| OTA excess phase at 50 kHz, from N to Z as OTA2 is driven | ≤ 0.12 | 0.05171 | 0.07137 | 0.09126 | deg | schematic, tt, ss_cold, ff_hot |
-| OTA output resistance at Z = VCM | ≥ 100 | 554 | 596 | 625.4 | MOhm | schematic, tt, ss_cold, ff_hot |
-| OTA output resistance at Z = VCM - 0.25 V | ≥ 100 | 606.6 | 665.5 | 724.2 | MOhm | schematic, tt, ss_cold, ff_hot |
-| OTA output resistance at Z = VCM + 0.25 V | ≥ 100 | 267.1 | 413.8 | 437.5 | MOhm | schematic, tt, ss_cold, ff_hot |
-| OTA output resistance at Z = VCM + 0.25 V, 1.7 V and 70 C at each corner's process and passives | ≥ 100 | 136.7 | 151.8 | 162.8 | MOhm | schematic, tt, ss_cold, ff_hot, vdd = 1.7, temp = 70 |
-| OTA supply current | ≤ 5 |  | 4.575 |  | uA | schematic, tt |
-| OTA Gm mismatch, one instance (1 % between two) | ≤ 0.0071 | 0.004179 |  | 0.004179 |  | schematic, sigma/mean of 30 samples at tt |
-| Follower gain into 10 pF and 100 kOhm | ≥ 0.95 | 0.9478 | 0.95 | 0.9508 |  | schematic, tt, ss_cold, ff_hot |
-| Follower HD2 at 200 mV, 50 kHz | ≤ 0.3 | 0.1985 | 0.1985 | 0.2008 | % | schematic, tt, ss_cold, ff_hot |
-| Follower supply current, load included | ≤ 10 |  | 9.809 |  | uA | schematic, tt |
-| gm3 times R at the top of the ITAIL range | ≥ 2 | 2.426 | 3.003 | 3.505 |  | schematic, tt, ss_cold, ff_hot |
-| Third harmonic of the gm3 current at 52 mV on the tap | ≤ 8 | 2.712 | 3.386 | 3.915 | % | schematic, tt, ss_cold, ff_hot |
-| gm3 output conductance at node 1 | ≤ 20 | 7.838 | 7.838 | 8.256 | nS | schematic, tt, ss_cold, ff_hot |
-| Detector error against a 200 mV, 50 kHz sine | -10 to 10 | -0.8439 | -0.04853 | 0.5389 | mV | schematic, tt, ss_cold, ff_hot |
+| Amplitude overshoot after a 20 mV step of VREF | ≤ 10 | 0.7406 | 0.8722 | 1.167 | % | extracted core, tt, ss_cold, ff_hot |
+| Verilog-A model against transistors, oscillation frequency | ≤ 3 | 0.342 | 0.3594 | 0.3666 | % | model against extracted core, tt, ss_cold, ff_hot |
+| Quadrature phase error, extracted core, typical corner (stretch) | ≤ 0.3 |  | 0.02245 |  | deg | extracted core, tt |
+| Gm2 against Gm1 on the extracted core, both biased by the bias block | -1 to 1 | -0.02412 | -0.0106 | 0.004305 | % | extracted core, tt, ss_cold, ff_hot |
+| Amplitude modulation of VO1 by 20 mV at 1 kHz on VDD | ≤ 0.5 | 0.1312 | 0.1732 | 0.2763 | % | extracted core, tt, ss_cold, ff_hot |
+| THD of VO2 in steady state | ≤ 1 | 0.1134 | 0.1229 | 0.1449 | % | extracted core, tt, ss_cold, ff_hot |
+| THD of VO1, the design's target | ≤ 0.15 | 0.09313 | 0.1084 | 0.1385 | % | extracted core, tt, ss_cold, ff_hot |
+| THD of VO2, the design's target | ≤ 0.15 | 0.1134 | 0.1229 | 0.1449 | % | extracted core, tt, ss_cold, ff_hot |
+| Quadrature phase error in each mismatch sample | ≤ 1 | 0.001264 |  | 0.0908 | deg | extracted core, every one of 30 samples at tt |
+| Regulated amplitude of VO1 in each mismatch sample | 160 to 240 | 189 |  | 215.6 | mV | extracted core, every one of 30 samples at tt |
+| OTA transconductance at 50 kHz | 2.5 to 3.9 | 3.086 | 3.268 | 3.47 | uS | schematic, tt, ss_cold, ff_hot |
+| OTA excess phase at 50 kHz, from N to Z as OTA2 is driven | ≤ 0.12 | 0.05366 | 0.0718 | 0.09077 | deg | schematic, tt, ss_cold, ff_hot |
+| OTA output resistance at Z = VCM | ≥ 100 | 566.5 | 605.3 | 632.1 | MOhm | schematic, tt, ss_cold, ff_hot |
+| OTA output resistance at Z = VCM - 0.25 V | ≥ 100 | 618.7 | 674.2 | 730 | MOhm | schematic, tt, ss_cold, ff_hot |
+| OTA output resistance at Z = VCM + 0.25 V | ≥ 100 | 278.3 | 424.3 | 449.9 | MOhm | schematic, tt, ss_cold, ff_hot |
+| OTA output resistance at Z = VCM + 0.25 V, 1.7 V and 70 C at each corner's process and passives | ≥ 100 | 148.5 | 162.8 | 172.6 | MOhm | schematic, tt, ss_cold, ff_hot, vdd = 1.7, temp = 70 |
+| OTA output current at balance, Z at VCM | -20 to 20 | -8.76 | -3.715 | -1.46 | nA | schematic, tt, ss_cold, ff_hot |
+| OTA supply current | ≤ 5 |  | 4.503 |  | uA | schematic, tt |
+| OTA Gm mismatch, one instance (1 % between two) | ≤ 0.0071 | 0.004094 |  | 0.004094 |  | schematic, sigma/mean of 30 samples at tt |
+| Follower gain into 10 pF and 100 kOhm | ≥ 0.95 | 0.9878 | 0.9887 | 0.9887 |  | schematic, tt, ss_cold, ff_hot |
+| Follower HD2 at 200 mV, 50 kHz | ≤ 0.3 | 0.0371 | 0.04161 | 0.05027 | % | schematic, tt, ss_cold, ff_hot |
+| Follower supply current, load included | ≤ 10 |  | 9.87 |  | uA | schematic, tt |
+| Follower gain at IN = VCM - 0.25 V and VCM + 0.25 V, the headroom at the ends of the swing | ≥ 0.95 | 0.9856 | 0.9882 | 0.9882 |  | schematic, tt, ss_cold, ff_hot |
+| Follower THD at 200 mV, 50 kHz, into 10 pF and 100 kOhm | ≤ 0.05 | 0.03755 | 0.04215 | 0.05097 | % | schematic, tt, ss_cold, ff_hot |
+| Overshoot of a 20 mV input step with a 10 ns edge at VCM and VCM +- 0.25 V, relative to the step | ≤ 10 | 7.626 | 7.626 | 9.806 | % | schematic, tt, ss_cold, ff_hot |
+| OUT with EN low, pulled to VSS (1 mV is 0.5 % of the 200 mV amplitude) | ≤ 1 | 4.98e-05 | 1.01e-04 | 0.007587 | mV | schematic, tt, ss_cold, ff_hot |
+| Supply current with EN low, so that two followers take at most a tenth of the 1 uA standby limit | ≤ 50 | 0.01222 | 0.02329 | 1.505 | nA | schematic, tt, ss_cold, ff_hot |
+| OUT within 5 mV of its level after EN rises, the least delay of the enable hold that releases the integrators | ≤ 5 | 1.345 | 1.436 | 1.522 | us | schematic, tt, ss_cold, ff_hot |
+| gm3 times R at the top of the ITAIL range | ≥ 2 | 2.359 | 2.908 | 3.38 |  | schematic, tt, ss_cold, ff_hot |
+| Third harmonic of the gm3 current at 26 mV on the tap | ≤ 1.5 | 0.6695 | 0.8416 | 0.9771 | % | schematic, tt, ss_cold, ff_hot |
+| gm3 output conductance at node 1 | ≤ 20 | 14.75 | 14.75 | 15.07 | nS | schematic, tt, ss_cold, ff_hot |
+| Detector error against a 200 mV, 50 kHz sine | -10 to 10 | -0.4173 | 0.4512 | 1.145 | mV | schematic, tt, ss_cold, ff_hot |
+| Detector output overshoot for a 2 mV step of VO1's amplitude, read once a cycle | ≤ 10 | 0.3181 | 0.488 | 0.6366 | % | schematic, tt, ss_cold, ff_hot |
+| Replica output overshoot for a 2 mV step of VREF | ≤ 10 | 2.528 | 3.657 | 4.761 | % | schematic, tt, ss_cold, ff_hot |
 | Detector supply current | ≤ 4 |  | 1.369 |  | uA | schematic, tt |
-| Amplitude settled again within 1 ms after EN is low for 50 us | ≤ 1 | 0.1788 | 0.4841 | 0.4841 | ms | extracted core, tt, ss_cold, ff_hot |
-| Supply current with EN low, the output loads included | ≤ 20 | 14.62 | 15.53 | 16.69 | uA | extracted core, tt, ss_cold, ff_hot |
-| gm3 tail held by the AGC while EN is low, about 1.5 G1 | 120 to 180 | 149.4 | 153.1 | 158.4 | nA | schematic, tt, ss_cold, ff_hot |
-| Top clamp of the gm3 tail, at least 2 G1 with the gm3 bench | ≥ 300 | 346.6 | 349.5 | 349.5 | nA | schematic, tt, ss_cold, ff_hot |
-| Bottom clamp of the gm3 tail, well below the crossing gm3 R = 1 | ≤ 50 | 12.04 | 15.51 | 18.91 | nA | schematic, tt, ss_cold, ff_hot |
-| AGC supply current, bias input included | ≤ 2 |  | 1.169 |  | uA | schematic, tt |
-| AGC transistors around a behavioural envelope, overshoot for a 20 mV step | ≤ 10 | 0.1278 | 2.946 | 6.372 | % | schematic, tt, ss_cold, ff_hot |
+| Amplitude settled again within 1 ms after EN is low for 50 us | ≤ 1 | 0.6094 | 0.6094 | 0.6314 | ms | extracted core, tt, ss_cold, ff_hot |
+| Supply current with EN low, the output loads included, the IREF source excluded | ≤ 1 | 2.10e-04 | 2.76e-04 | 0.00566 | uA | extracted core, tt, ss_cold, ff_hot |
+| gm3 tail held by the AGC from its EN until its release timer, about 1.5 G1 | 120 to 180 | 148.7 | 148.7 | 168.6 | nA | schematic, tt, ss_cold, ff_hot |
+| Top clamp of the gm3 tail, at least 2 G1 with the gm3 bench | ≥ 300 | 344.4 | 347.3 | 347.3 | nA | schematic, tt, ss_cold, ff_hot |
+| Bottom clamp of the gm3 tail, well below the crossing gm3 R = 1 | ≤ 50 | 12.06 | 15.29 | 18.53 | nA | schematic, tt, ss_cold, ff_hot |
+| AGC supply current, bias input included | ≤ 2 |  | 1.201 |  | uA | schematic, tt |
+| AGC transistors around a behavioural envelope, overshoot for a 20 mV step | ≤ 10 | 0.1753 | 3.241 | 6.366 | % | schematic, tt, ss_cold, ff_hot |
 | Bias block supply current, IREF excluded | ≤ 4 |  | 3.278 |  | uA | schematic, tt |
 | Lowest bias output, 250 nA nominal | ≥ 225 | 251.2 | 251.7 | 252.3 | nA | schematic, tt, ss_cold, ff_hot |
 | Highest bias output, 250 nA nominal | ≤ 275 | 252.5 | 253.1 | 253.8 | nA | schematic, tt, ss_cold, ff_hot |
 | Largest bias output with EN low | ≤ 1 | 0.001567 | 0.002133 | 0.03365 | nA | schematic, tt, ss_cold, ff_hot |
 | Bias outputs within 2 % of final after the EN edge | ≤ 10 | 1.696 | 1.729 | 1.832 | us | schematic, tt, ss_cold, ff_hot |
-| Phase error of integrator 2 from the core's admittances at 50 kHz | ≤ 1 | 0.06427 | 0.09622 | 0.1329 | deg | extracted, tt, ss_cold, ff_hot |
-| Coupling capacitance from N1 to N2, OTA2 biased off | ≤ 10 | 4.268 | 4.306 | 4.379 | fF | extracted, tt, ss_cold, ff_hot |
-| Amplitude ratio VO1/VO2 that the core's admittances and follower gains give, without mismatch | -0.05 to 0.05 | -0.00387 | -0.001205 | 9.29e-04 | dB | extracted, tt, ss_cold, ff_hot |
+| Amplitude settled within 1 ms of VDD at 95 %, 20 us supply ramp, EN tied to VDD | ≤ 1 | 0.5627 | 0.5888 | 0.6228 | ms | extracted core, tt, ss_cold, ff_hot |
+| Regulated amplitude of VO1 after a 20 us supply ramp, EN tied to VDD | 160 to 240 | 198.6 | 200.5 | 201.8 | mV | extracted core, tt, ss_cold, ff_hot |
+| Amplitude settled within 1 ms of VDD at 95 %, 1 ms supply ramp | ≤ 1 |  | 0.5112 |  | ms | extracted core, tt ramp=1m, ramp = 1m |
+| Regulated amplitude of VO1 after a 1 ms supply ramp | 160 to 240 |  | 200.5 |  | mV | extracted core, tt ramp=1m, ramp = 1m |
+| Supply current with EN low and the outputs unloaded, so it holds what the hold, bias, detector and AGC still draw | ≤ 1 | 2.10e-04 | 2.76e-04 | 0.00566 | uA | extracted core, tt, ss_cold, ff_hot |
+| Supply at which the internal enable rises on a slow ramp, below the 1.7 V minimum and not below 1.55 V, where osc meets its rows at tt and ss_cold | 1.55 to 1.65 | 1.571 | 1.571 | 1.572 | V | schematic, tt, ss_cold, ff_hot |
+| Supply at which the internal enable falls again, so a supply that sags below 1.5 V restarts the IP from the parked state | ≥ 1.5 | 1.532 | 1.533 | 1.534 | V | schematic, tt, ss_cold, ff_hot |
+| Hysteresis of the hold, larger than the 20 mV supply ripple that the IP is run with, so a ramp through the threshold releases once | ≥ 20 | 38.61 | 38.7 | 38.7 | mV | schematic, tt, ss_cold, ff_hot |
+| Internal enable to REL; at least the time the AGC's reference needs to charge its zero capacitor (the followers need a few us), at most a fifth of the settling budget | 80 to 200 | 98.49 | 111.9 | 125.8 | us | schematic, tt, ss_cold, ff_hot |
+| Supply current of the hold with EN high, after release | ≤ 1 |  | 0.5762 |  | uA | schematic, tt |
+| Supply current of the hold with EN low, a hundredth of the standby limit | ≤ 10 | 0.03294 | 0.04082 | 1.29 | nA | schematic, tt, ss_cold, ff_hot |
+| Second harmonic of node 1 from its blocks' currents at the loop's DC levels, -65 dBc | ≤ 0.056 | 0.01289 | 0.01289 | 0.03934 | % | schematic, tt, ss_cold, ff_hot |
+| Phase error of integrator 2 from the core's admittances at 50 kHz | ≤ 1 | 0.009985 | 0.04405 | 0.07376 | deg | extracted, tt, ss_cold, ff_hot |
+| Coupling capacitance from N1 to N2, OTA2 biased off | ≤ 10 | 1.882 | 1.908 | 1.981 | fF | extracted, tt, ss_cold, ff_hot |
+| Amplitude ratio VO1/VO2 that the core's admittances and follower gains give, without mismatch | -0.05 to 0.05 | -0.003702 | -0.001059 | 0.001127 | dB | extracted, tt, ss_cold, ff_hot |
 <!-- characteristics: end -->
 
 ### Definitions
@@ -131,17 +167,20 @@ The whole-circuit figures are measured on VO1 and VO2 over the whole cycles of V
 | Amplitude | mean half peak-to-peak of VO1's cycles |
 | Amplitude ratio | 20·log10 of VO1's fundamental over VO2's |
 | THD | harmonics 2 to 10 of VO1 against its fundamental |
+| THD of VO2 | the same for VO2 |
 | Settling | time from EN's edge after which every cycle amplitude of VO1 stays within ±5 % of the mean of the last ten cycles |
 | Power-up settling | the same, counted from the time at which VDD reaches 95 % of its final value, with EN tied to VDD through 1 kΩ |
 | Supply current | mean current from VDD, loads included |
 | Quadrature cycles | cycles with a VO1 amplitude of 160 to 240 mV whose VO2 crossing lies 90 ± 10° from VO1's |
 | Overshoot | (peak envelope − final)/(final − initial)·100 after VREF steps by +20 mV, so it is relative to the step |
+| Supply AM | the 1 kHz part of VO1's cycle amplitudes, fitted over the ripple's whole periods after its first, against their mean |
+| Supply FM | the peak of the 1 kHz part of VO1's cycle frequency, over the same periods |
 
 ## Frequency over corners and crossings
 
 ![Oscillation frequency at the sign-off corners and at the crossings](plots/frequency.png)
 
-The frequency spans 40.7 to 57.4 kHz over the sign-off corners, inside the specification's window of 37.5 to 62.5 kHz. At the seven crossings of process, supply, temperature and passives run by `make crossings` (the crossing runs document, `doc/crossings.md`), it spans 36.5 to 63.6 kHz and misses the window at two of them, where the passives and the temperature move Gm/C the same way. The frequency trim of later work is the answer for them.
+The frequency spans 41.1 to 58.1 kHz over the sign-off corners, inside the specification's window of 37.5 to 62.5 kHz. At the seven crossings of process, supply, temperature and passives run by `make crossings` (the crossing runs document, `doc/crossings.md`), it spans 36.9 to 64.4 kHz and misses the window at three of them, where the passives and the temperature move Gm/C the same way. The frequency trim of later work is the answer for them.
 
 ## Error budget
 
@@ -155,19 +194,19 @@ where G2 is the net conductance at node 2, φ(OTA2) the excess phase of OTA 2 fr
 
 where A1 and A2 are the follower gains, so a Gm or capacitor mismatch moves the ratio by half as much, and a follower gain mismatch fully. To first order neither mismatch moves the phase, because each only scales one integrator.
 
-We measured each term on the extracted core with the core's admittance bench at tt, which holds both nodes at VCM and measures each admittance at 50 kHz. The spreads come from 30 fixed-seed mismatch samples of that bench (`signoff sim signoff/napquad_core.toml core --corner tt --samples 30`, at commit fe16031 on 2026-12-25), and the whole-circuit figures from the sign-off run named in Characteristics.
+We measured each term on the extracted core with the core's admittance bench at tt, which holds both nodes at VCM and measures each admittance at 50 kHz. The spreads come from 30 fixed-seed mismatch samples of that bench (`signoff sim signoff/napquad_core.toml core --corner tt --samples 30`, at commit 855048c on 2026-12-25), and the whole-circuit figures from the sign-off run named in Characteristics.
 
 | Term | Sensitivity at 48 kHz (ω0·C2 = 3.2 µS) | Measured, tt | Phase error | Amplitude ratio |
 |---|---|---|---|---|
-| Node-2 conductance G2 | 0.018° per nS | −2.19 nS mean, σ 0.077 nS | 0.039° lag, σ 0.001° | none |
-| OTA 2 excess phase with Cc | 1° per degree, Cc 0.0054° per fF | −0.059° with Cc = 4.31 fF, σ 0.005° | 0.059° lag | none |
-| Gm mismatch, Gm1 against Gm2 | 0.043 dB per 1 % | mean −0.06 %, σ 0.43 % | none to first order | σ 0.019 dB |
-| Capacitor mismatch, C1 against C2 | 0.043 dB per 1 % | mean +0.044 %, σ 0.016 % | none to first order | −0.002 dB mean, σ below 0.001 dB |
-| Follower gain mismatch | 0.087 dB per 1 % | mean +0.014 %, σ 0.050 % | none | σ 0.004 dB |
-| Core, all terms together | | | 0.096°, σ 0.004° (integrator 2) | −0.004 dB mean, σ 0.019 dB |
-| Whole circuit, `osc` and `ratio` benches | | | 0.136° at tt, 0.096 to 0.189° over 30 samples | −0.037 dB mean, σ 0.032 dB, −0.131 dB at 3σ |
+| Node-2 conductance G2 | 0.018° per nS | +0.25 nS mean, σ 0.087 nS | 0.004° lead, σ 0.002° | none |
+| OTA 2 excess phase with Cc | 1° per degree, Cc 0.0054° per fF | +0.039° with Cc = 1.91 fF, σ 0.003° | 0.039° lead | none |
+| Gm mismatch, Gm1 against Gm2 | 0.043 dB per 1 % | mean +0.18 %, σ 0.56 % | none to first order | σ 0.024 dB |
+| Capacitor mismatch, C1 against C2 | 0.043 dB per 1 % | mean +0.036 %, σ 0.010 % | none to first order | +0.002 dB mean, σ below 0.001 dB |
+| Follower gain mismatch | 0.087 dB per 1 % | mean 0.000 %, σ 0.003 % | none | σ below 0.001 dB |
+| Core, all terms together | | | 0.043°, σ 0.003° (integrator 2) | +0.006 dB mean, σ 0.024 dB |
+| Whole circuit, `osc` and `ratio` benches | | | 0.022° at tt, 0.001 to 0.091° over 30 samples | −0.026 dB mean, σ 0.025 dB, −0.100 dB at 3σ |
 
-The core's own terms account for σ 0.019 dB of the ratio and 0.096° of the phase error. The whole circuit adds about 0.03 dB of mean ratio, σ about 0.026 dB of ratio and 0.04° of phase error. Those come from outside the core's small-signal admittances, from the detector's input network on VO1 against its dummy on VO2 and from large-signal operation, and are not traced further yet.
+The core's own terms account for σ 0.024 dB of the ratio, almost all of it Gm mismatch, and 0.043° of integrator 2's phase error, which now leads. The super source followers match to 0.003 %, so their gain mismatch has dropped out of the ratio. The whole circuit adds about −0.03 dB of mean ratio and little spread, from outside the core's small-signal admittances (the detector's input network on VO1 against its dummy on VO2, and large-signal operation), which is not traced further yet. Its phase error at tt (0.022°) is also smaller than integrator 2's (0.043°), and that difference is not traced either.
 
 ## Model
 
@@ -177,7 +216,7 @@ The core's own terms account for σ 0.019 dB of the ratio and 0.096° of the pha
 
 `model/napquad.spice` wraps it in a subcircuit with the pins of the transistor cell, so a testbench can swap one for the other. Load the OSDI file (`pre_osdi build/model/napquad.osdi`) and include a parameter card, which defines the model `napquad_va`. The cards `model/napquad_tt.mod`, `model/napquad_ss_cold.mod` and `model/napquad_ff_hot.mod` are generated from the model bench at each sign-off corner.
 
-The model bench (`napquad_meas/model.py`, bench `model`) measures Gm1, Gm2 and their compression over ±200 mV, G1, G2, C1, C2, gm3 against ITAIL and the follower gains on the extracted core at the corner, with the core biased by the bias block. It then runs the model with them and the transistor oscillator beside it. The sign-off run gives the frequency agreement in Characteristics (model_agreement, at most 3 %). The AGC's values in the model are the design values of the AGC cell, so the model's settling differs from the transistors' (0.64 against 0.44 ms at tt, 0.78 against 0.42 ms at ss_cold and 0.38 against 0.43 ms at ff_hot, in the sign-off run named in Characteristics), and its settling figures are for comparison between conditions, not for sign-off.
+The model bench (`napquad_meas/model.py`, bench `model`) measures Gm1, Gm2 and their compression over ±200 mV, G1, G2, C1, C2, gm3 against ITAIL and the follower gains on the extracted core at the corner, with the core biased by the bias block. It then runs the model with them and the transistor oscillator beside it. The sign-off run gives the frequency agreement in Characteristics (model_agreement, at most 3 %). The AGC's values in the model are the design values of the AGC cell, and the model has no power-on hold, so the model's settling differs from the transistors' (0.60 against 0.61 ms at tt, 0.73 against 0.63 ms at ss_cold and 0.26 against 0.58 ms at ff_hot, in the sign-off run named in Characteristics), and its settling figures are for comparison between conditions, not for sign-off.
 
 `make spectra` and `make agc-sweep` run the long records on the model: the spectrum of VO1 over at least 200 cycles at each corner, and the amplitude loop's settling against VREF from 150 to 250 mV above VCM and against steps of ±20 mV. Their results, with the runs that made them, are in the model records (`doc/model-records.md`).
 
@@ -189,4 +228,6 @@ napquad has no frequency trim yet. A trim from 10 to 100 kHz cannot come from th
 
 ![Core layout](core-layout.png)
 
-The core (both VDBAs, gm3, C1, C2, R, the park switch and the node-2 dummy) is 86,089 µm². C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies, and the two OTAs' degeneration resistors are interleaved in one bank.
+The core (both VDBAs, gm3, C1, C2, R, the two park switches and the node-2 dummy) is 94,024 µm². One OTA is drawn once and mirrored about the core's vertical axis, so each input pair sits in its own half and the fold and Z nodes stay inside their OTA (39.4 fF of fold wiring per OTA). C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies, and the two OTAs' degeneration resistors are interleaved in one bank.
+
+Two known biases of Magic's extraction apply to the core's figures. First, Magic counts the metal4 strap over each MIM unit as capacitance to the bottom plate (about 14 fF a unit at the 20 % top-plate coverage used here), which the top plate shields on silicon. The extracted C1 and C2 (10.57 pF at tt) therefore read about 1 % high and the extracted frequency about 1 % low. The model takes the extracted values, so the two agree. Second, Magic has no parasitic rule for the MIM top-plate plane, so the coupling from a top plate's edge to the other node's metal4 bus is not extracted. Every node bus keeps 4.7 µm from the other node's plates, where a 2-D solve gives about 6.3 aF/µm (31 aF/µm at 0.95 µm). With 150 µm of N1 and 177 µm of N2 at that spacing this adds about 2.0 fF to the 1.91 fF that Magic extracts at tt, about 0.011° more phase lag.
