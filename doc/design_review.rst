@@ -256,7 +256,7 @@ The first build and its drawn core were read again as netlists, waveforms and la
      - costs ratio margin
      - σ of each pair's offset at most 0.3 mV.
      - 30-sample ratio at 10, 50 and 100 kHz
-     - Trim not built yet. Today 0.048 dB at 3σ at 50 kHz.
+     - Trim not built yet. Today −0.100 dB at mean − 3σ at 50 kHz.
    * - T6
      - The followers' channel charge lifts node 2 by 0.11 V when they turn on after the park has opened.
      - costs start-up margin
