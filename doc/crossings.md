@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit ade06e5 with uncommitted changes, in 2.9 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit 556aed5, in 2.9 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
 Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
