@@ -185,7 +185,7 @@ The model's phase error holds only the G2 term, because its OTAs have no excess 
 
 The core (both VDBAs, gm3, C1, C2, R, the two park switches and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. One OTA is drawn once as a cell and placed mirrored about the core's vertical axis, so each input pair sits in its own half and the fold and Z nodes stay inside their OTA. The pairs are ABBA in isolated p-wells, and the two OTAs' Rs and RPB segments form two interleaved banks with dummy ends on the axis. Every Z spine has VSS on one side and VDD on the other, and every row of single-finger units ends in dummies. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies on VSS, at 20 % top-plate coverage. The capacitor rows are 35.6 µm apart, so node 1 and node 2 leave on opposite sides and every node bus stays 4.7 µm from the other node's top plates. Each follower is one block, drawn once and mirrored, beside its node, with its follower device in an isolated p-well and its compensation capacitors in an n-well of their own. R is sixteen 202 µm units with its tap after the fourteenth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
 
-The script has no router, packer or stacker, and it reads the generators' ring offsets from each placed cell's box. It is 743 lines, longer than the short script that the plan asks for, and that is listed in `signoff/pending`.
+The script has no router, packer or stacker, and it reads the generators' ring offsets from each placed cell's box. It is 743 lines, longer than the short script that the plan asks for, and the follower's two multi-finger devices (the follower device and its compensation capacitors) have no end dummies. Both are listed in `signoff/pending`.
 
 ![Core layout](doc/core-layout.png)
 
@@ -208,7 +208,7 @@ make plots      # the datasheet's plots from their own osc runs
 make datasheet  # the datasheet's characteristics table from the last signoff run
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took CI_TIME of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took 9 min 22 s of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
 
 Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 90 s on one core on 2026-12-25.
 
