@@ -183,9 +183,9 @@ The model's phase error holds only the G2 term, because its OTAs have no excess 
 
 ## Layout of the core
 
-The core (both VDBAs, gm3, C1, C2, R, the two park switches and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. One OTA is drawn once as a cell and placed mirrored about the core's vertical axis, so each input pair sits in its own half and the fold and Z nodes stay inside their OTA. The pairs are ABBA in isolated p-wells, and the two OTAs' Rs and RPB segments form two interleaved banks with dummy ends on the axis. Every Z spine has VSS on one side and VDD on the other, and every row of single-finger units ends in dummies. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies on VSS, at 20 % top-plate coverage. The capacitor rows are 35.6 µm apart, so node 1 and node 2 leave on opposite sides and every node bus stays 4.7 µm from the other node's top plates. Each follower is one block, drawn once and mirrored, beside its node, with its follower device in an isolated p-well and its compensation capacitors in an n-well of their own. R is sixteen 202 µm units with its tap after the fourteenth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
+The core (both VDBAs, gm3, C1, C2, R, the two park switches and the node-2 dummy) is drawn by one Magic Tcl script, `layout/core.tcl`, from the kit's device generators, and `make layout` writes it to `build/layout/`. One OTA is drawn once as a cell and placed mirrored about the core's vertical axis, so each input pair sits in its own half and the fold and Z nodes stay inside their OTA. The pairs are ABBA in isolated p-wells, and the two OTAs' Rs and RPB segments form two interleaved banks with dummy ends on the axis. Every Z spine has VSS on one side and VDD on the other, and every row of units ends in dummies, the followers' multi-finger devices included. C1 and C2 are eight 25 × 25 µm MIM units each in one common-centroid array with a ring of dummies on VSS, at 20 % top-plate coverage. The capacitor rows are 35.6 µm apart, so node 1 and node 2 leave on opposite sides and every node bus stays 4.7 µm from the other node's top plates. Each follower is one block, drawn once and mirrored, beside its node, with its follower device in an isolated p-well and its compensation capacitors in an n-well of their own. R is sixteen 202 µm units with its tap after the fourteenth from N1, next to gm3. The schematic uses the same unit devices, so LVS compares like with like.
 
-The script has no router, packer or stacker, and it reads the generators' ring offsets from each placed cell's box. It is 743 lines, longer than the short script that the plan asks for, and the follower's two multi-finger devices (the follower device and its compensation capacitors) have no end dummies. Both are listed in `signoff/pending`.
+The script has no router, packer or stacker, and it reads the generators' ring offsets from each placed cell's box. It is 758 lines, longer than the short script that the plan asks for, and that is listed in `signoff/pending`.
 
 ![Core layout](doc/core-layout.png)
 
