@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit 556aed5, in 2.9 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit 30b469a, in 2.5 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
 Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
@@ -18,13 +18,13 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 
 ## Misses and failed runs
 
-- osc at ss_cold_low: frequency missed, 64.4064 kHz (at least 37.5, at most 62.5) at ss_cold_low.
-- osc at ss_cold_low: thd_target missed, 0.202527 % (at most 0.15) at ss_cold_low.
-- osc at ss_cold_low: thd_vo2_target missed, 0.210222 % (at most 0.15) at ss_cold_low.
-- osc at ff_hot_1v7_high: frequency missed, 36.8947 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
-- osc at tt_cold_low: frequency missed, 63.1666 kHz (at least 37.5, at most 62.5) at tt_cold_low.
-- osc at tt_cold_low: thd_target missed, 0.176716 % (at most 0.15) at tt_cold_low.
-- osc at tt_cold_low: thd_vo2_target missed, 0.186607 % (at most 0.15) at tt_cold_low.
+- osc at ss_cold_low: frequency missed, 64.4057 kHz (at least 37.5, at most 62.5) at ss_cold_low.
+- osc at ss_cold_low: thd_target missed, 0.202559 % (at most 0.15) at ss_cold_low.
+- osc at ss_cold_low: thd_vo2_target missed, 0.210265 % (at most 0.15) at ss_cold_low.
+- osc at ff_hot_1v7_high: frequency missed, 36.8944 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
+- osc at tt_cold_low: frequency missed, 63.1659 kHz (at least 37.5, at most 62.5) at tt_cold_low.
+- osc at tt_cold_low: thd_target missed, 0.176752 % (at most 0.15) at tt_cold_low.
+- osc at tt_cold_low: thd_vo2_target missed, 0.186648 % (at most 0.15) at tt_cold_low.
 - follower at ff_hot_1v7_low: follower_current missed, 10.40462 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
 - follower at ff_hot_1v7_high: follower_current missed, 10.40465 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
 - follower at ff_cold_high: follower_overshoot missed, 11.10476 % (at most 10) at ff_cold_high.
@@ -37,13 +37,13 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| freq_khz | 64.406 | 38.785 | 58.03 | 36.895 | 39.109 | 63.167 | 37.881 |
-| phase_error_deg | 0.045592 | 0.046948 | 0.020307 | 0.062832 | 0.064977 | 0.029385 | 0.051691 |
-| thd_pct | 0.20253 | 0.081532 | 0.13893 | 0.061057 | 0.071251 | 0.17672 | 0.071457 |
-| thd_vo2_pct | 0.21022 | 0.097338 | 0.14962 | 0.079059 | 0.082231 | 0.18661 | 0.08537 |
-| amplitude_mv | 202.26 | 199.11 | 198.36 | 198.2 | 201.53 | 201.78 | 198.67 |
-| settle_ms | 0.13227 | 0.81668 | 0.49555 | 0.8517 | 0.77844 | 0.37665 | 0.89433 |
-| idd_ua | 34.014 | 35.055 | 36.3 | 36.143 | 35.104 | 34.632 | 35.659 |
+| freq_khz | 64.406 | 38.784 | 58.029 | 36.894 | 39.108 | 63.166 | 37.88 |
+| phase_error_deg | 0.045635 | 0.046932 | 0.020328 | 0.062806 | 0.06496 | 0.029421 | 0.051682 |
+| thd_pct | 0.20256 | 0.081545 | 0.13897 | 0.061066 | 0.071252 | 0.17675 | 0.071475 |
+| thd_vo2_pct | 0.21027 | 0.09738 | 0.14966 | 0.079083 | 0.082232 | 0.18665 | 0.085402 |
+| amplitude_mv | 202.25 | 199.11 | 198.35 | 198.21 | 201.53 | 201.78 | 198.67 |
+| settle_ms | 0.13227 | 0.81668 | 0.49555 | 0.8517 | 0.77845 | 0.37665 | 0.89433 |
+| idd_ua | 34.014 | 35.055 | 36.3 | 36.144 | 35.104 | 34.632 | 35.659 |
 | quadrature_cycles | 31 | 18 | 28 | 18 | 18 | 31 | 18 |
 | row phase_error (at most 1) | met | met | met | met | met | met | met |
 | row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | **missed** | met |
@@ -204,10 +204,10 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | gm1_phase_deg | -0.22982 | -0.24179 | -0.23269 | -0.22714 | -0.1999 | -0.21816 | -0.23332 |
 | gm2_us | 3.8709 | 2.9106 | 3.468 | 2.7625 | 2.9283 | 3.786 | 2.8383 |
 | gm2_phase_deg | -0.0096252 | 0.063516 | 0.0011652 | 0.079584 | 0.091152 | 0.0023853 | 0.072799 |
-| g1_ns | 382.66 | 275.34 | 344.54 | 257.4 | 267 | 369.99 | 266.22 |
-| g2_ns | 1.0414 | -0.074575 | 0.7147 | -0.027378 | -0.04175 | 0.83099 | -0.20411 |
-| c1_pf | 9.3818 | 11.825 | 9.3783 | 11.82 | 11.818 | 9.3784 | 11.822 |
-| c2_pf | 9.3677 | 11.828 | 9.3678 | 11.828 | 11.826 | 9.3665 | 11.827 |
+| g1_ns | 382.66 | 275.34 | 344.54 | 257.4 | 266.99 | 369.99 | 266.22 |
+| g2_ns | 1.0403 | -0.075937 | 0.71346 | -0.028716 | -0.042896 | 0.8299 | -0.20544 |
+| c1_pf | 9.3819 | 11.825 | 9.3785 | 11.82 | 11.818 | 9.3786 | 11.822 |
+| c2_pf | 9.3678 | 11.828 | 9.3679 | 11.828 | 11.826 | 9.3666 | 11.827 |
 | cc_ff | 1.8878 | 1.9342 | 2.0091 | 2.0037 | 1.9082 | 1.8993 | 1.9531 |
 | fol1_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98874 | 0.98852 | 0.98869 |
 | fol2_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98875 | 0.98852 | 0.98869 |
@@ -216,9 +216,9 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | gm3_us | 0.32461 | 0.26693 | 0.26901 | 0.26848 | 0.32759 | 0.32662 | 0.26823 |
 | vk_mv | 77.016 | 93.657 | 92.932 | 93.118 | 76.315 | 76.543 | 93.203 |
 | gm3_linearity | 0.96831 | 0.97384 | 0.973 | 0.97319 | 0.96811 | 0.96842 | 0.97374 |
-| int2_phase_error_deg | 0.01065 | 0.062366 | 0.01508 | 0.079162 | 0.090508 | 0.018566 | 0.069652 |
-| ratio_db | -0.0057785 | 0.00040515 | -0.0032927 | 0.0039078 | 0.0039774 | -0.0044368 | 0.0019042 |
-| freq_khz | 65.722 | 39.168 | 58.898 | 37.188 | 39.426 | 64.299 | 38.203 |
+| int2_phase_error_deg | 0.010627 | 0.062345 | 0.015055 | 0.079142 | 0.09049 | 0.018544 | 0.069631 |
+| ratio_db | -0.0057913 | 0.00039494 | -0.0033055 | 0.0038976 | 0.0039672 | -0.0044497 | 0.001894 |
+| freq_khz | 65.721 | 39.167 | 58.897 | 37.188 | 39.426 | 64.298 | 38.203 |
 | ota1_compression_pct | 2.2493 | 1.0692 | 1.8221 | 0.90026 | 0.89721 | 2.0561 | 0.98063 |
 | ota2_compression_pct | 2.214 | 1.0179 | 1.7832 | 0.8486 | 0.84921 | 2.0202 | 0.9282 |
 | fol1_a2 | -0.00091548 | -0.00032912 | 0.00095674 | 0.00095674 | 0.00014133 | -0.000121 | 0.00036079 |
