@@ -18,11 +18,12 @@ array set unit {
     switch  {pfet_01v8 0.42 2 1}
     fsink   {nfet_01v8 2 4 1}
     xsource {pfet_01v8_lvt 2 2 1}
-    follow  {nfet_01v8_lvt 10 2 6}
+    follow  {nfet_01v8_lvt 10 2 8}
     drainsw {pfet_01v8_lvt 10 2 1}
     output  {pfet_01v8_lvt 10 1 1}
     outsw   {pfet_01v8 10 0.5 1}
     accum   {pfet_01v8 10 10 4}
+    accend  {pfet_01v8 10 0.5 1}
     nswitch {nfet_01v8 0.42 0.5 1}
     pswitch {pfet_01v8 0.42 0.5 1}
 }
@@ -36,6 +37,11 @@ array set follower_nets {
     MENN {EN VSS ENB}  MOFF {ENB VSS OUT}  MBD {ENB VSS BIAS}
     MENP {EN VDD ENB}  MXU {EN VDD X}  MGU {EN VDD PG}
 }
+
+# end dummies of the multi-finger devices, either the outer two fingers or a unit kind at each end
+# A 10/10 dummy at each end of the accumulation capacitor would add about 30 fF of
+# n-well on XC, so it gets short 10/0.5 units inside its own ring instead.
+array set end_dummy {follow fingers accum accend}
 
 # follower rows, bottom up: kind, ring net, units and counts
 set follower_rows {
@@ -447,15 +453,25 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
             continue
         }
 
-        # multi-finger device, and the follower's own p-well
+        # multi-finger device with its end dummies on the ring's net, and the follower's own p-well
         lassign [lindex $units 0] name g s d
         set x1 $x
         if {$kind eq "follow"} { set x [expr {$x + 2.28}] }
+        set dummy $end_dummy($kind)
+        set edge [expr {$dummy eq "fingers"}]
+        if {!$edge} { set x [expr {[row $dummy $x $y_row [list [list ${name}_D0 $body $body $body]] fs$r fg$r $body 0] - 0.17}] }
         set x [mos $name $kind $x $y_row]
-        for {set k 0} {$k <= $nf} {incr k} { sd $name $k fs$r [expr {$k % 2 ? $d : $s}] }
-        for {set f 0} {$f < $nf} {incr f} { gate $name $f fg$r $g }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {($k - $edge) % 2 ? $d : $s}]
+            if {$edge && ($k == 0 || $k == $nf)} { set net $body }
+            sd $name $k fs$r $net
+        }
+        for {set f 0} {$f < $nf} {incr f} {
+            gate $name $f fg$r [expr {$edge && ($f == 0 || $f == $nf - 1) ? $body : $g}]
+        }
         strap $name -1 fg$r $body
         strap $name 1 fg$r $body
+        if {!$edge} { set x [row $dummy [expr {$x - 0.17}] $y_row [list [list ${name}_D1 $body $body $body]] fs$r fg$r $body 0] }
         if {$kind eq "follow"} {
             set x [expr {$x + 2.28}]
             set y2 [expr {$y_row + $yo + 2.28}]
@@ -472,11 +488,11 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     }
 }
 
-# RZ beside the capacitors, from MO's gate track up to the XC track above them
+# RZ under the end of the capacitor row, from MO's gate track up to the XC track below the row
 set y_xc $track(fs7,XC)
-bank rz [expr {$x_end - 1.0}] [expr {$y_xc - 1.0 - $rz_length - 3.2}] $rz_length 3
+bank rz [expr {$x_end - 1.0}] [expr {$track(fg7,VDD) - 1.0 - $rz_length - 3.2}] $rz_length 3
 head rz 1 -1 fg4 X
-head rz 1 1 fs7 XC
+head rz 1 1 fg7 XC
 tiebars rz
 
 # CM over the XC track, top plate strapped down to it
