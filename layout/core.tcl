@@ -38,10 +38,10 @@ array set follower_nets {
     MENP {EN VDD ENB}  MXU {EN VDD X}  MGU {EN VDD PG}
 }
 
-# end dummies of the multi-finger devices, either the outer two fingers or a unit kind at each end
-# A 10/10 dummy at each end of the accumulation capacitor would add about 30 fF of
-# n-well on XC, so it gets short 10/0.5 units inside its own ring instead.
-array set end_dummy {follow fingers accum accend}
+# MF's outer two fingers are its end dummies. A 10/10 dummy at each end of the
+# accumulation capacitor would add about 30 fF of n-well on XC, so it gets short
+# 10/0.5 units inside its own ring instead.
+array set end_unit {accum accend}
 
 # follower rows, bottom up: kind, ring net, units and counts
 set follower_rows {
@@ -227,32 +227,60 @@ proc strap {name side group net {sign 0}} {
     stub $xs [expr {$y + $sign * ($yo + 0.5)}] $group $net
 }
 
-# flipped multi-finger device, fully wired, with one spine
-proc single {name kind x y strips ggroup gatenet sgroup ring} {
-    set right [mos $name $kind $x $y 1]
+# multi-finger device wired strip by strip and finger by finger; returns its right edge
+proc fingers {name kind x y flip strips sgroup gates ggroup} {
+    set right [mos $name $kind $x $y $flip]
     set k 0
     foreach net $strips { sd $name $k $sgroup $net; incr k }
-    for {set f 0} {$f < $k - 1} {incr f} { gate $name $f $ggroup $gatenet }
-    strap $name -1 $ggroup $ring
-    spine {*}[lrange $::spines($name) 0 0] [dict get $::dev($name) x] [lindex $::spines($name) 1]
+    set f 0
+    foreach net $gates { gate $name $f $ggroup $net; incr f }
     return $right
 }
 
-# units {name gate source drain} with shared tap rings and end dummies
+# units {name gate source drain} with shared tap rings, and end dummies of the same kind (ends 1) or of the kind given
 proc row {kind x y units sgroup ggroup ring {ends 1}} {
     set name [lindex $units 0 0]
-    if {$ends} { set units [concat [list [list ${name}_D0 $ring $ring $ring]] $units [list [list ${name}_D1 $ring $ring $ring]]] }
+    if {$ends ne "0"} { set units [concat [list [list ${name}_D0 $ring $ring $ring]] $units [list [list ${name}_D1 $ring $ring $ring]]] }
+    set last [expr {[llength $units] - 1}]
+    set i 0
     foreach unit $units {
         lassign $unit name g s d
-        set right [mos $name $kind $x $y]
-        sd $name 0 $sgroup $s
-        sd $name 1 $sgroup $d
-        gate $name 0 $ggroup $g
+        set type [expr {$ends ni {0 1} && $i in [list 0 $last] ? $ends : $kind}]
+        set nf [lindex $::unit($type) 3]
+        set strips {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
+        set right [fingers $name $type $x $y 0 $strips $sgroup [lrepeat $nf $g] $ggroup]
         strap $name -1 $ggroup $ring
         set x [expr {$right - 0.17}]
+        incr i
     }
     strap $name 1 $ggroup $ring
     return $right
+}
+
+# n-well over a PFET row of half height yo
+proc well {x1 x2 y yo dx} {
+    rect nwell [expr {$x1 - $dx}] [expr {$y - $yo - 0.4}] [expr {$x2 + $dx}] [expr {$y + $yo + 0.4}]
+}
+
+# one row between its gate channel (NAME.g) and its strip channel (NAME.s); returns the next y and the row's end
+proc tier {name kind x y units gslots sslots ring {ends 1}} {
+    lassign [band $kind [group $name.g $y $gslots]] y_row y
+    set y [group $name.s $y $sslots]
+    set right [row $kind $x $y_row $units $name.s $name.g $ring $ends]
+    if {$ring eq "VDD"} { well $x $right $y_row [lindex [ring $kind] 1] 0.4 }
+    return [list $y $right]
+}
+
+# spines side by side from x; returns each net's x
+proc columns {x pitch table} {
+    set at {}
+    foreach {net groups} $table {
+        spine $net $x $groups
+        dict set at $net $x
+        set x [expr {$x + $pitch}]
+    }
+    return $at
 }
 
 # isolated p-well with an n-tap along its bottom (-1) or top; returns the tap's y
@@ -348,8 +376,7 @@ strap MEN -1 m2 VDD
 set xt [expr {$xc - [dict get $::dev(MEN) xo] + 0.085}]
 tapcon $xt $y_p
 rect metal1 $xt [expr {$y_p - 0.1}] [expr {$xc - 0.22}] [expr {$y_p + 0.1}]
-set yo [lindex [ring psource] 1]
-rect nwell [expr {$x_in - 0.6}] [expr {$y_p - $yo - 0.4}] [expr {$x + 0.6}] [expr {$y_p + $yo + 0.4}]
+well $x_in $x $y_p [lindex [ring psource] 1] 0.6
 set x_out [expr {max($x_out, $x)}]
 
 # input pair ABBA in three p-well islands, body on source
@@ -372,25 +399,27 @@ spine fold [expr {$x_in + 10.0}] {pi pi/foldu}
 spine Z [expr {$x_in + 17.0}] {pi pi/Zu}
 
 # split tail cascodes, the reference units' copy of them, output sink cascode and its bias diodes, each with a spine
-array set spines {KP {tp {m1 m2 pi}} KN {tn {m1 m2 pi}} KB {nbx {m1 m2 pi}} MNC {zx {m1 m2 pi}} MND2 {ncm {pi ct_o}} MND1 {ncas {pi pi/ncasu ct_o}}}
-set x [single KP tailc [expr {$x2 + 1.5}] $y_i {tp sp tp} ct_o BIAS pi VSS]
-set x [single KN tailc [expr {$x + 0.6}] $y_i {tn sn tn} ct_o BIAS pi VSS]
-set x [single KB pair [expr {$x + 0.6}] $y_i {nbx pcas} ct_o BIAS pi VSS]
-set x [single MNC ncasc [expr {$x + 0.6}] $y_i {zx Zu} ct_o ncas pi VSS]
-set x [single MND2 ndiode [expr {$x + 0.6}] $y_i {VSS ncm} ct_o ncm pi VSS]
-
-# The LVT diode has its body on its source, so it gets a p-well island of its own.
-lassign [ring ldiode] xo yo
-set x1 [expr {$x + 2.0}]
-set x [single MND1 ldiode [expr {$x1 + 2.28}] $y_i {ncm ncasu} ct_o ncas pi ncm]
+# The LVT diode MND1 has its body on its source, so it gets a p-well island of its own.
+set x [expr {$x2 + 0.9}]
+foreach {name kind strips gate body spine} {
+    KP tailc {tp sp tp} BIAS VSS {tp {m1 m2 pi}}
+    KN tailc {tn sn tn} BIAS VSS {tn {m1 m2 pi}}
+    KB pair {nbx pcas} BIAS VSS {nbx {m1 m2 pi}}
+    MNC ncasc {zx Zu} ncas VSS {zx {m1 m2 pi}}
+    MND2 ndiode {VSS ncm} ncm VSS {ncm {pi ct_o}}
+    MND1 ldiode {ncm ncasu} ncas ncm {ncas {pi pi/ncasu ct_o}}
+} {
+    set x [expr {$x + 0.6}]
+    if {$name eq "MND1"} { set x1 [expr {$x + 1.4}]; set x [expr {$x1 + 2.28}] }
+    set x [fingers $name $kind $x $y_i 1 $strips pi [lrepeat [expr {[llength $strips] - 1}] $gate] ct_o]
+    strap $name -1 ct_o $body
+    spine [lindex $spine 0] [dict get $::dev($name) x] [lindex $spine 1]
+}
+set yo [lindex [ring ldiode] 1]
 set yt [island $x1 [expr {$y_i - $yo - 2.28}] [expr {$x + 2.28}] [expr {$y_i + $yo + 2.28}] {} -1]
 stub [expr {$x1 + 1.0}] $yt pi VDDu
 
-set x [expr {$x_out + 1.0}]
-foreach {net groups} {VSS {g1 m1 m2 pi ct_o} BIAS {g1 m1 ct_o} VDD {m2 pi pi/VDDu} pb {m2 pi} pcas {m2 pi}} {
-    spine $net $x $groups
-    set x [expr {$x + 0.9}]
-}
+columns [expr {$x_out + 1.0}] 0.9 {VSS {g1 m1 m2 pi ct_o} BIAS {g1 m1 ct_o} VDD {m2 pi pi/VDDu} pb {m2 pi} pcas {m2 pi}}
 
 # ports
 foreach {net group dx} {P ct_o 6.0 N ct_o 8.0 BIAS ct_o 12.0 EN m2 14.0 VDD pi 16.1 Z pi 17.0 VSS pi 17.9} {
@@ -447,44 +476,34 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     if {$r + 1 < [llength $rows]} { set y [group fg[expr {$r + 1}] $y [lindex $rows $r+1 2]] }
     set x $x_follower
     foreach {kind body units} $groups {
-        set nf [lindex $unit($kind) 3]
-        if {$nf == 1} {
-            set x [expr {[row $kind $x $y_row $units fs$r fg$r $body] + 1.2}]
+        if {$kind ne "follow"} {
+            set ends [expr {[info exists end_unit($kind)] ? $end_unit($kind) : 1}]
+            set x [expr {[row $kind $x $y_row $units fs$r fg$r $body $ends] + 1.2}]
             continue
         }
 
-        # multi-finger device with its end dummies on the ring's net, and the follower's own p-well
+        # MF in the follower's own p-well, its end fingers on OUT
         lassign [lindex $units 0] name g s d
+        set nf [lindex $unit($kind) 3]
+        set strips [list $body]
+        for {set k 1} {$k < $nf} {incr k} { lappend strips [expr {$k % 2 ? $s : $d}] }
+        lappend strips $body
+        set gates [concat [list $body] [lrepeat [expr {$nf - 2}] $g] [list $body]]
         set x1 $x
-        if {$kind eq "follow"} { set x [expr {$x + 2.28}] }
-        set dummy $end_dummy($kind)
-        set edge [expr {$dummy eq "fingers"}]
-        if {!$edge} { set x [expr {[row $dummy $x $y_row [list [list ${name}_D0 $body $body $body]] fs$r fg$r $body 0] - 0.17}] }
-        set x [mos $name $kind $x $y_row]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {($k - $edge) % 2 ? $d : $s}]
-            if {$edge && ($k == 0 || $k == $nf)} { set net $body }
-            sd $name $k fs$r $net
-        }
-        for {set f 0} {$f < $nf} {incr f} {
-            gate $name $f fg$r [expr {$edge && ($f == 0 || $f == $nf - 1) ? $body : $g}]
-        }
+        set x [fingers $name $kind [expr {$x + 2.28}] $y_row 0 $strips fs$r $gates fg$r]
         strap $name -1 fg$r $body
         strap $name 1 fg$r $body
-        if {!$edge} { set x [row $dummy [expr {$x - 0.17}] $y_row [list [list ${name}_D1 $body $body $body]] fs$r fg$r $body 0] }
-        if {$kind eq "follow"} {
-            set x [expr {$x + 2.28}]
-            set y2 [expr {$y_row + $yo + 2.28}]
-            set yt [island $x1 [expr {$y_row - $yo - 2.28}] $x $y2 {} 1]
-            stub [expr {$x1 + 1.0}] $yt fs$r VDD
-            set y_clear [expr {$y2 + 4.15}]
-        }
+        set x [expr {$x + 2.28}]
+        set y2 [expr {$y_row + $yo + 2.28}]
+        set yt [island $x1 [expr {$y_row - $yo - 2.28}] $x $y2 {} 1]
+        stub [expr {$x1 + 1.0}] $yt fs$r VDD
+        set y_clear [expr {$y2 + 4.15}]
         set x [expr {$x + 1.2}]
     }
     set x [expr {$x - 1.2}]
     set x_end [expr {max($x_end, $x)}]
     if {[string match pfet* [lindex $unit($kind) 0]]} {
-        rect nwell [expr {$x_follower - 0.6}] [expr {$y_row - $yo - 0.4}] [expr {$x + 0.6}] [expr {$y_row + $yo + 0.4}]
+        well $x_follower $x $y_row $yo 0.6
     }
 }
 
@@ -504,19 +523,16 @@ via3 [expr {$x_cm - 0.73}] $y_xc
 touch fs7 XC [expr {$x_cm - 0.73}]
 
 # spines, X and XC at the outer edge; OUT also takes CM's bottom plate
-set x [expr {$x_end + 1.0}]
+set table {}
 foreach net {VSS BIAS EN ENB PG VDD D OUT X XC} {
-    set items [lmap key [array names track *,$net] { lindex [split $key ,] 0 }]
-    if {$net eq "OUT"} {
-        rect metal4 [expr {$x_cm + $cm_size / 2.0 + 0.43}] [expr {$y_cm - 1.0}] $x [expr {$y_cm + 1.0}]
-        rect metal4 [expr {$x - 0.22}] $track(fs0,OUT) [expr {$x + 0.22}] [expr {$y_cm + 1.0}]
-    }
-    spine $net $x $items
-    set column($net) $x
-    set x [expr {$x + 0.9}]
+    lappend table $net [lmap key [array names track *,$net] { lindex [split $key ,] 0 }]
 }
-foreach {net group dx} [list VSS fg0 $column(VSS) EN fg0 $column(EN) VDD fs3 $column(VDD) IN fg3 [expr {$x_follower - 1.0}] \
-        OUT fs0 [expr {$x_follower + 2.0}] BIAS fg0 [expr {$x_follower + 2.0}]] {
+set column [columns [expr {$x_end + 1.0}] 0.9 $table]
+set x [dict get $column OUT]
+rect metal4 [expr {$x_cm + $cm_size / 2.0 + 0.43}] [expr {$y_cm - 1.0}] $x [expr {$y_cm + 1.0}]
+rect metal4 [expr {$x - 0.22}] $track(fs0,OUT) [expr {$x + 0.22}] [expr {$y_cm + 1.0}]
+foreach {net group dx} [list VSS fg0 [dict get $column VSS] EN fg0 [dict get $column EN] VDD fs3 [dict get $column VDD] \
+        IN fg3 [expr {$x_follower - 1.0}] OUT fs0 [expr {$x_follower + 2.0}] BIAS fg0 [expr {$x_follower + 2.0}]] {
     terminal follower $net $group $dx
 }
 finish
@@ -546,14 +562,17 @@ proc at {cell net side} {
     return [list [expr {$side == 1 ? -$x : $x}] $y]
 }
 
+# spine from a subcell port to a track of the core
+proc riser {cell net side group core} {
+    lassign [at $cell $net $side] x y
+    spine $core $x [list $y $group]
+}
+
 group ct $y_ct $ct_slots
 
 # OTA risers: OTA1 takes node 2 on P and VCM on N, OTA2 VCM on P and node 1 on N
 foreach side {1 2} nets {{P N2 N VCM Z N1 BIAS BO1} {P VCM N N1 Z N2 BIAS BO2}} {
-    foreach {net core} [concat $nets {EN EN VDD VDD VSS VSS}] {
-        lassign [at ota $net $side] x y
-        spine $core $x [list $y ct]
-    }
+    foreach {net core} [concat $nets {EN EN VDD VDD VSS VSS}] { riser ota $net $side ct $core }
 }
 
 # ---------------------------------------------------------------- resistor banks
@@ -599,7 +618,7 @@ foreach h $heads {
     head $name $k $end [expr {[string match *.* $net] ? ($end > 0 ? "bank.t" : "bank.b") : "bank.e"}] $net
 }
 foreach side {1 2} {
-    foreach {net x} $bank_spines { spine $net$side [lindex [at ota $net $side] 0] [list [lindex [at ota $net $side] 1] bank.e] }
+    foreach {net x} $bank_spines { riser ota $net $side bank.e $net$side }
 }
 
 # ---------------------------------------------------------------- capacitor array
@@ -672,10 +691,7 @@ foreach side {1 2} bus [list $bus1 $bus2] {
     lassign [at follower IN $side] x y
     rect metal3 $x [expr {$y - 0.2}] $bus [expr {$y + 0.2}]
     via3 $bus $y
-    foreach net {VDD VSS EN} {
-        lassign [at follower $net $side] x y
-        spine $net $x [list $y ct]
-    }
+    foreach net {VDD VSS EN} { riser follower $net $side ct $net }
 }
 
 # ---------------------------------------------------------------- loss resistor
@@ -696,42 +712,28 @@ lassign $follower_box x1 y1 x2 y2
 set y_room [expr {$y2 + 1.0}]
 set y $y_room
 set x_g -150.0
-foreach {kind units sg gg ggslots sgslots tap} {
-    g3tail {{M6A ITAIL VSS tail} {M5 ITAIL VSS ITAIL} {M6B ITAIL VSS tail}} ng.s0 ng.g0 {ITAIL VSS} {VSS ITAIL tail} VSS
-    g3pair {{M1 TAP tail diode} {M2 VCM tail N1}} ng.s1 ng.g1 {TAP VCM VSS} {VSS tail diode N1} VSS
-    g3load {{M3 diode VDD diode} {M4 diode VDD N1}} ng.s2 ng.g2 {diode VDD} {VDD diode N1} VDD
+foreach {name kind units gslots sslots tap} {
+    g3tail g3tail {{M6A ITAIL VSS tail} {M5 ITAIL VSS ITAIL} {M6B ITAIL VSS tail}} {ITAIL VSS} {VSS ITAIL tail} VSS
+    g3pair g3pair {{M1 TAP tail diode} {M2 VCM tail N1}} {TAP VCM VSS} {VSS tail diode N1} VSS
+    g3load g3load {{M3 diode VDD diode} {M4 diode VDD N1}} {diode VDD} {VDD diode N1} VDD
 } {
-    lassign [band $kind [group $gg $y $ggslots]] y_row y
-    set y [group $sg $y $sgslots]
-    set x [row $kind $x_g $y_row $units $sg $gg $tap]
-    set yo [lindex [ring $kind] 1]
-    if {$tap eq "VDD"} { rect nwell [expr {$x_g - 0.4}] [expr {$y_row - $yo - 0.4}] [expr {$x + 0.4}] [expr {$y_row + $yo + 0.4}] }
+    set y [lindex [tier $name $kind $x_g $y $units $gslots $sslots $tap] 0]
 }
 
 # node 1 hold and node 2 park
-set yo [lindex [ring switch] 1]
-foreach {name x y0 g s d} [list XMHOLD -120.0 [expr {$y + 1.0}] REL VCM N1 \
-        XMPARK 110.0 $y_room REL VREF N2] {
-    lassign [band switch [group $name.g $y0 [list $g VDD]]] y_row y
-    group $name.s $y [list $s $d]
-    set xr [row switch $x $y_row [list [list $name $g $s $d]] $name.s $name.g VDD 0]
-    rect nwell [expr {$x - 0.4}] [expr {$y_row - $yo - 0.4}] [expr {$xr + 0.4}] [expr {$y_row + $yo + 0.4}]
-}
-touch XMPARK.s VREF [expr {$xr + 2.0}]
+tier XMHOLD switch -120.0 [expr {$y + 1.0}] {{XMHOLD REL VCM N1}} {REL VDD} {VCM N1} VDD 0
+lassign [tier XMPARK switch 110.0 $y_room {{XMPARK REL VREF N2}} {REL VDD} {VREF N2} VDD 0] y x
+touch XMPARK.s VREF [expr {$x + 2.0}]
 
-set x [expr {$x_g - 1.0}]
-foreach {net groups} {ITAIL {ng.g0 ng.s0} tail {ng.s0 ng.s1} diode {ng.s1 ng.g2 ng.s2}} {
-    spine $net $x $groups
-    set x [expr {$x - 0.9}]
-}
+columns [expr {$x_g - 1.0}] -0.9 {ITAIL {g3tail.g g3tail.s} tail {g3tail.s g3pair.s} diode {g3pair.s g3load.g g3load.s}}
 foreach {net x groups} {
-    VDD -87.0 {ng.g2 ng.s2 XMHOLD.g ct} VSS -87.9 {ng.g0 ng.s0 ng.g1 ng.s1 ct}
-    VCM -88.8 {ng.g1 XMHOLD.s ct} TAP -89.7 {ng.g1 ct} REL -90.6 {XMHOLD.g ct}
+    VDD -87.0 {g3load.g g3load.s XMHOLD.g ct} VSS -87.9 {g3tail.g g3tail.s g3pair.g g3pair.s ct}
+    VCM -88.8 {g3pair.g XMHOLD.s ct} TAP -89.7 {g3pair.g ct} REL -90.6 {XMHOLD.g ct}
     VDD 94.5 {XMPARK.g ct} REL 95.4 {XMPARK.g ct}
 } {
     spine $net $x $groups
 }
-foreach group {ng.s1 ng.s2 XMHOLD.s XMPARK.s} bus [list $bus1 $bus1 $bus1 $bus2] {
+foreach group {g3pair.s g3load.s XMHOLD.s XMPARK.s} bus [list $bus1 $bus1 $bus1 $bus2] {
     set net [expr {$bus < 0 ? "N1" : "N2"}]
     touch $group $net $bus
     via3 $bus $::track($group,$net)
@@ -747,7 +749,7 @@ foreach net {VDD VSS VCM VREF N1 N2 W1 W2 BO1 BF1 BO2 BF2 ITAIL EN REL} {
         W? { lassign [at follower OUT [string index $net 1]] x y }
         BF? { lassign [at follower BIAS [string index $net 2]] x y }
         VREF { set x [lindex [ends XMPARK.s,VREF] 1]; set y $::track(XMPARK.s,VREF) }
-        ITAIL { set x [lindex [ends ng.g0,ITAIL] 0]; set y $::track(ng.g0,ITAIL) }
+        ITAIL { set x [lindex [ends g3tail.g,ITAIL] 0]; set y $::track(g3tail.g,ITAIL) }
         default { set x [lindex [ends ct,$net] 0]; set y $::track(ct,$net) }
     }
     square metal3 $x $y 0.2
