@@ -383,11 +383,8 @@ set x_out [expr {max($x_out, $x)}]
 set x [expr {$x_in + 2.28}]
 set strips {}
 foreach {name side gap} {M1A P 2.56 M2A N -0.17 M2B N 2.56 M1B P 0} {
-    set right [mos $name pair $x $y_i 1]
     set nets [expr {$side eq "P" ? {sp VDDu} : {sn foldu}}]
-    sd $name 0 pi [lindex $nets 0]
-    sd $name 1 pi [lindex $nets 1]
-    gate $name 0 ct_o $side
+    set right [fingers $name pair $x $y_i 1 $nets pi [list $side] ct_o]
     strap $name -1 pi [lindex $nets 0] -1
     if {$gap > 0} { lappend strips [expr {$right + $gap / 2.0}] }
     set x [expr {$right + $gap}]
