@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
 Second core
 -----------
 
-The first build and its drawn core were read again as netlists, waveforms and layout, with the detector's loops stepped and the THD and headroom split by device (G rows), and the plan for the trim was worked by hand (T rows). The second core answers the G rows, T3 and T6. The other T rows are cases that the frequency trim must cover, and their column says so. The figures are from the sign-off run of the second core (``signoff run`` on both configurations, 2026-12-25), with the whole circuit on the extracted core, unless the row names another run.
+The first build and its drawn core were read again as netlists, waveforms and layout, with the detector's loops stepped and the THD and headroom split by device (G rows), and the plan for the trim was worked by hand (T rows). The second core answers the G rows, T3 and T6. The other T rows are cases that the frequency trim must cover, and their column says so. The figures are from the sign-off run of the second core (``signoff run`` on both configurations at commit b44575f, 2026-12-25), with the whole circuit on the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -214,13 +214,13 @@ The first build and its drawn core were read again as netlists, waveforms and la
      - costs margin
      - A VSS track beside each Z spine, end dummies on every row of units.
      - the second drawing
-     - Every Z spine has VSS on one side and VDD on the other. N1 to ncas 0.24 fF and N1 to BO1 below 0.2 fF (6.3 and 6.2 fF before). Every row of single-finger units has end dummies. The two multi-finger devices of each follower (MF and the compensation capacitors) have none.
+     - Every Z spine has VSS on one side and VDD on the other. N1 to ncas 0.24 fF and N1 to BO1 below 0.2 fF (6.3 and 6.2 fF before). Every row of units has end dummies, the followers' multi-finger devices included (two dummy fingers on OUT beside MF, a short unit on XC at each end of the compensation capacitors).
    * - G9
      - The layout script had grown into a channel router with a packer and a column stacker.
      - against the rule of a short script
      - Rows and straight local routes, offsets read from each placed cell's box.
      - the second drawing
-     - No router, packer or stacker, and ring offsets are read from the boxes. The script is 743 lines against about 400 (listed), because the mirrored subcells, the shared channel's upper and lower tracks and the new follower's tables take the room.
+     - No router, packer or stacker, and ring offsets are read from the boxes. The script is 758 lines against about 400 (listed), because the mirrored subcells, the shared channel's upper and lower tracks and the new follower's tables take the room.
    * - G10
      - Magic counts the metal4 strap over each MIM unit as capacitance to the bottom plate, so the extracted C1 and C2 read about 1 % high.
      - minor, a known bias
@@ -256,13 +256,13 @@ The first build and its drawn core were read again as netlists, waveforms and la
      - costs ratio margin
      - σ of each pair's offset at most 0.3 mV.
      - 30-sample ratio at 10, 50 and 100 kHz
-     - Trim not built yet. Today −0.100 dB at mean − 3σ at 50 kHz.
+     - Trim not built yet. Today −0.117 dB at mean − 3σ at 50 kHz.
    * - T6
      - The followers' channel charge lifts node 2 by 0.11 V when they turn on after the park has opened.
      - costs start-up margin
      - The park and a hold of node 1 at VCM open on REL, about 110 µs after the followers are up (1.3 to 1.5 µs).
      - ``settling``, ``reenable``, ``powerup``
-     - The new follower returns 0.50 to 0.58 pC to its input when it turns on, taken by VREF and VCM through the switches. Settling 0.577 to 0.634 ms, re-enable 0.609 to 0.631 ms.
+     - The new follower returns 0.50 to 0.58 pC to its input when it turns on, taken by VREF and VCM through the switches. Settling 0.560 to 0.634 ms, re-enable 0.609 to 0.631 ms.
    * - T7
      - At α = 0.9 the slowest crossing reaches only 99.9 kHz.
      - costs trim range

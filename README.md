@@ -21,21 +21,21 @@ Each follower is a super source follower: an LVT NFET follower whose current is 
 
 ## Results
 
-The whole-circuit figures below simulate the drawn core as Magic extracts it (capacitance only), with `poweron`, `peakdet`, `agc` and `bias` as transistor schematics with junction areas and estimated wire loads. signoff's own table labels those runs "on the schematic", because they contain schematic cells. All figures were made by `signoff run` on `signoff/napquad.toml` and `signoff/napquad_core.toml` at commit ade06e5 on 2026-12-25, and the CI run on a clean clone (`.ci/run`) printed the same verdicts. The first configuration ends in SIGNOFF OPEN, because the one row that misses (follower_thd) is in `signoff/pending`, and the second in SIGNOFF PASS. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
+The whole-circuit figures below simulate the drawn core as Magic extracts it (capacitance only), with `poweron`, `peakdet`, `agc` and `bias` as transistor schematics with junction areas and estimated wire loads. signoff's own table labels those runs "on the schematic", because they contain schematic cells. All figures were made by `signoff run` on `signoff/napquad.toml` and `signoff/napquad_core.toml` at commit b44575f on 2026-12-25, and the CI run on a clean clone (`.ci/run`) printed the same figures. The first configuration ends in SIGNOFF OPEN, because the one row that misses (follower_thd) is in `signoff/pending`, and the second in SIGNOFF PASS. The corners are tt (1.8 V, 27 °C), ss_cold (1.7 V, 0 °C, high passives) and ff_hot (1.9 V, 70 °C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | phase_error (deg) | ≤ 1.0, extracted | 0.022 | 0.054 | 0.025 | met, extracted core |
 | phase_error_stretch (deg) | ≤ 0.3 at tt, extracted | 0.022 | | | met, extracted core (stretch) |
-| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.100 worst | | | met, extracted core |
+| amplitude_ratio (dB) | ±0.3, mean and 3σ of 30 samples | −0.117 worst | | | met, extracted core |
 | frequency (kHz) | 37.5 to 62.5 | 48.66 | 41.09 | 58.12 | met, extracted core |
 | thd (%) | ≤ 1.0 | 0.108 | 0.093 | 0.139 | met, extracted core |
 | amplitude (mV) | 160 to 240 | 200.5 | 201.8 | 198.6 | met, extracted core |
-| settling (ms) | ≤ 1.0 | 0.612 | 0.634 | 0.577 | met, extracted core |
+| settling (ms) | ≤ 1.0 | 0.612 | 0.634 | 0.560 | met, extracted core |
 | supply_current (µA) | ≤ 60 at tt | 35.0 | | | met, extracted core |
 | function_tt (cycles) | ≥ 15 at tt | 23 | | | met, extracted core |
 | function (cycles) | ≥ 15 | 23 | 20 | 28 | met, extracted core |
-| agc_stability (%) | ≤ 10 | 0.87 | 0.74 | 1.17 | met, extracted core |
+| agc_stability (%) | ≤ 10 | 0.87 | 0.76 | 1.18 | met, extracted core |
 | model_agreement (%) | ≤ 3 | 0.359 | 0.367 | 0.342 | met, model against the extracted core |
 
 The second core adds the rows below to the whole circuit, all on the extracted core. The power-up rows ramp VDD from 0 V with EN tied to VDD through 1 kΩ and count from VDD at 95 %. The standby figure excludes the IREF source's own current, because the standby bench feeds IREF from a supply of its own.
@@ -50,17 +50,17 @@ The second core adds the rows below to the whole circuit, all on the extracted c
 | powerup_settling_slow, 1 ms ramp (ms) | ≤ 1.0 at tt | 0.511 | | | met |
 | powerup_amplitude_slow, 1 ms ramp (mV) | 160 to 240 at tt | 200.5 | | | met |
 | standby_current (µA), EN low, loads included | ≤ 1 | 0.0003 | 0.0002 | 0.0057 | met |
-| supply_am (%), 20 mV at 1 kHz on VDD | ≤ 0.5 | 0.173 | 0.276 | 0.131 | met |
+| supply_am (%), 20 mV at 1 kHz on VDD | ≤ 0.5 | 0.174 | 0.276 | 0.132 | met |
 | reenable (ms), EN low for 50 µs | ≤ 1.0 | 0.609 | 0.631 | 0.610 | met |
 
 The same run's 30 mismatch samples at tt (`ratio` bench, fixed seeds) give the spreads below. Every sample meets the phase error and the amplitude rows of the project's own configuration.
 
 | Figure | Least | Greatest | Mean | σ |
 |---|---|---|---|---|
-| Amplitude ratio (dB) | −0.081 | 0.040 | −0.026 | 0.025 |
-| Phase error (deg) | 0.001 | 0.091 | 0.029 | 0.021 |
-| Amplitude (mV) | 189.0 | 215.6 | 200.8 | 6.7 |
-| Frequency (kHz) | 47.76 | 49.26 | 48.56 | 0.39 |
+| Amplitude ratio (dB) | −0.083 | 0.055 | −0.029 | 0.030 |
+| Phase error (deg) | 0.003 | 0.087 | 0.028 | 0.024 |
+| Amplitude (mV) | 189.9 | 218.9 | 201.7 | 7.4 |
+| Frequency (kHz) | 47.75 | 49.13 | 48.59 | 0.36 |
 
 The core alone (`signoff/napquad_core.toml`, kind analog) passes DRC in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and holds the rows below on the extracted netlist. Its bench holds both nodes at VCM and measures the admittances at 50 kHz. Magic has no parasitic rule for the MIM top-plate plane, so the coupling row leaves out the edge coupling from each top plate to the other node's metal4 buses. The second drawing keeps every node bus 4.7 µm from the other node's plates, where a 2-D solve gives about 6.3 aF/µm (31 aF/µm at 0.95 µm). With 150 µm of N1 and 177 µm of N2 at that spacing this adds about 2.0 fF, so Cc on silicon is about 3.9 fF at tt.
 
@@ -137,9 +137,9 @@ What is still open, with its figure and reason, is listed in `signoff/pending`, 
 | freq_error_pct (%) | 0.359 | 0.367 | 0.342 |
 | Model's phase error (deg) | 0.003 | 0.001 | 0.006 |
 | Model's amplitude (mV) | 200.6 | 200.9 | 200.4 |
-| Model's settling from EN (ms), transistors' in brackets | 0.60 (0.61) | 0.73 (0.63) | 0.26 (0.58) |
+| Model's settling from EN (ms), transistors' in brackets | 0.60 (0.61) | 0.73 (0.63) | 0.26 (0.56) |
 
-The model's phase error holds only the G2 term, because its OTAs have no excess phase, and G2 is now 0.07 to 0.39 nS. Its amplitude loop carries the design values of the detector and the AGC and has no power-on hold, so its settling differs from the transistors' by up to 0.32 ms.
+The model's phase error holds only the G2 term, because its OTAs have no excess phase, and G2 is now 0.07 to 0.39 nS. Its amplitude loop carries the design values of the detector and the AGC and has no power-on hold, so its settling differs from the transistors' by up to 0.30 ms.
 
 ### Standard library
 
@@ -163,8 +163,8 @@ The model's phase error holds only the G2 term, because its OTAs have no excess 
 | Crossing | Frequency (kHz) | Phase error (deg) | THD VO1, VO2 (%) | Amplitude (mV) | Other misses |
 |---|---|---|---|---|---|
 | ss, 1.7 V, 0 °C, low passives | 64.41 (missed) | 0.046 | 0.203, 0.210 | 202.3 | |
-| ss, 1.7 V, 70 °C, high passives | 38.79 | 0.047 | 0.082, 0.097 | 199.1 | |
-| ff, 1.7 V, 70 °C, low passives | 58.03 | 0.020 | 0.139, 0.1496 | 198.4 | |
+| ss, 1.7 V, 70 °C, high passives | 38.78 | 0.047 | 0.082, 0.097 | 199.1 | |
+| ff, 1.7 V, 70 °C, low passives | 58.03 | 0.020 | 0.139, 0.1497 | 198.4 | |
 | ff, 1.7 V, 70 °C, high passives | 36.89 (missed) | 0.063 | 0.061, 0.079 | 198.2 | |
 | ff, 1.9 V, 0 °C, high passives | 39.11 | 0.065 | 0.071, 0.082 | 201.5 | follower_overshoot 11.1 % |
 | tt, 1.8 V, 0 °C, low passives | 63.17 (missed) | 0.029 | 0.177, 0.187 | 201.8 | |
