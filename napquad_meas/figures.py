@@ -27,24 +27,44 @@ def amplitude_mv(time, vo1, start, stop):
     return 1e3 * np.mean(amplitudes)
 
 
-def settle_ms(time, vo1, enable, stop, tolerance=0.05, final_cycles=10):
-    """Time from enable after which every cycle amplitude of VO1 stays within
-    tolerance of the mean of the last final_cycles cycles, in ms.
+def cycles_about_tail(time, vo1, start, stop, final_cycles=10):
+    """(begins, ends, amplitudes, final) of VO1's whole cycles after start, counted about VO1's mean
+    over its last final_cycles cycles, with final the mean amplitude of those cycles.
 
-    Cycles are counted about VO1's mean over its last final_cycles cycles,
-    so the start-up transient of the DC level does not split them.
+    The tail's mean is the level, so the start-up transient of the DC level does not split cycles.
     """
-    ends, amplitudes = sine.cycle_amplitudes(time, vo1, enable, stop)
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, start, stop)
     if len(amplitudes) < final_cycles + 1:
-        raise MeasurementError(f"only {len(amplitudes)} cycles after enable")
-    tail_start = ends[-final_cycles - 1]
-    _, tail_values = sine.window(time, vo1, tail_start, ends[-1])
-    ends, amplitudes = sine.cycle_amplitudes(time, vo1, enable, stop, level=np.mean(tail_values))
-    final = np.mean(amplitudes[-final_cycles:])
+        raise MeasurementError(f"only {len(amplitudes)} cycles after {start:g} s")
+    _, tail_values = sine.window(time, vo1, ends[-final_cycles - 1], ends[-1])
+    level = np.mean(tail_values)
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, start, stop, level=level)
+    span_time, span_values = sine.window(time, vo1, start, stop)
+    begins = sine.rising_crossings(span_time, span_values, level)[:-1]
+    return begins, ends, amplitudes, np.mean(amplitudes[-final_cycles:])
+
+
+def settle_ms(time, vo1, enable, stop, tolerance=0.05):
+    """Time from enable after which every cycle amplitude of VO1 stays within
+    tolerance of the final amplitude, in ms."""
+    _, ends, amplitudes, final = cycles_about_tail(time, vo1, enable, stop)
     outside = np.nonzero(np.abs(amplitudes - final) > tolerance * final)[0]
     if len(outside) == 0:
         return 0.0
     return 1e3 * (ends[outside[-1]] - enable)
+
+
+def start_overshoot_pct(time, vo1, start, stop, longest=1.5):
+    """Largest whole-cycle amplitude of VO1 after start over the final amplitude, less one, in %.
+
+    A "cycle" longer than `longest` final periods holds the followers' turn-on step and the parked
+    interval before the release, not the oscillation, so it is left out.
+    """
+    begins, ends, amplitudes, final = cycles_about_tail(time, vo1, start, stop)
+    lengths = ends - begins
+    period = np.median(lengths[-10:])
+    oscillating = amplitudes[lengths <= longest * period]
+    return 100 * (oscillating.max() / final - 1)
 
 
 def quadrature_cycles(time, vo1, vo2, start, stop, low=0.160, high=0.240, tolerance_deg=10.0):

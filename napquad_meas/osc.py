@@ -1,4 +1,4 @@
-"""Figures of the osc bench: steady state over the last 0.5 ms, settling from enable."""
+"""Figures of the osc bench: steady state over the last 0.5 ms, settling and start overshoot from enable."""
 
 from . import figures, sine
 from .post import edge_time, run
@@ -18,6 +18,7 @@ def measure(data):
         "thd_vo2_pct": sine.thd_percent(time, vo2, start, stop),
         "amplitude_mv": figures.amplitude_mv(time, vo1, start, stop),
         "settle_ms": figures.settle_ms(time, vo1, enable, stop),
+        "start_overshoot_pct": figures.start_overshoot_pct(time, vo1, enable, stop),
         "idd_ua": figures.mean_current_ua(time, data["idd"], vo1, start, stop),
         "quadrature_cycles": figures.quadrature_cycles(time, vo1, vo2, start, stop),
     }

@@ -1,4 +1,4 @@
-"""Figures of the powerup bench: settling counted from the supply at 95 %, and the final amplitude."""
+"""Figures of the powerup bench: settling counted from the supply at 95 %, the start overshoot and the final amplitude."""
 
 import numpy as np
 
@@ -25,6 +25,7 @@ def measure(data):
     stop = time[-1]
     return {
         "powerup_settle_ms": figures.settle_ms(time, vo1, good, stop),
+        "powerup_overshoot_pct": figures.start_overshoot_pct(time, vo1, time[0], stop),
         "powerup_amplitude_mv": figures.amplitude_mv(time, vo1, stop - WINDOW_S, stop),
     }
 

@@ -168,6 +168,49 @@ def test_settling_takes_the_last_excursion(outlier_at, expected_ms):
     assert settle == pytest.approx(expected_ms, abs=0.025)
 
 
+def started(time, bump, parked_offset, release=0.12e-3, turn_on=12e-6):
+    """VO1 at VSS until turn_on, parked at 0.6 V plus parked_offset until release, then a 0.2 V
+    oscillation whose amplitude rises by bump over 0.05 ms, holds for 0.2 ms and falls back over 0.1 ms."""
+    later = time - release
+    swell = bump * np.clip(later / 0.05e-3, 0, 1) * np.clip((0.35e-3 - later) / 0.1e-3, 0, 1)
+    wave = enveloped(time, 0.2 * (1 + swell))
+    wave[time < release] = 0.6 + parked_offset
+    wave[time < turn_on] = 0.0
+    return wave
+
+
+@pytest.mark.parametrize("bump", [0.3, 0.08])
+@pytest.mark.parametrize("parked_offset", [2e-3, -2e-3])
+def test_start_overshoot_leaves_out_the_parked_interval(bump, parked_offset):
+    time = time_axis()
+    wave = started(time, bump, parked_offset)
+    overshoot = figures.start_overshoot_pct(time, wave, 10e-6, STOP)
+    assert overshoot == pytest.approx(100 * bump, abs=0.5)
+
+
+def test_start_overshoot_of_a_start_from_below_is_near_zero():
+    time = time_axis()
+    envelope = 0.2 * (1 - 0.5 * np.exp(-np.clip(time - 0.12e-3, 0, None) / 0.1e-3))
+    wave = enveloped(time, envelope)
+    wave[time < 0.12e-3] = 0.6
+    assert abs(figures.start_overshoot_pct(time, wave, 0.0, STOP)) < 0.5
+
+
+def test_osc_bench_gives_the_start_overshoot():
+    time = time_axis()
+    en = np.where(time > 10e-6, 1.8, 0.0)
+    vo1 = started(time, 0.2, 1e-3)
+    vo2 = enveloped(time, 0.2, phase_deg=90)
+    result = osc.measure({"time": time, "en": en, "vo1": vo1, "vo2": vo2, "idd": -30e-6 + 0 * time})
+    assert result["start_overshoot_pct"] == pytest.approx(20, abs=0.5)
+
+
+def test_start_overshoot_needs_an_oscillation():
+    time = time_axis()
+    with pytest.raises(MeasurementError):
+        figures.start_overshoot_pct(time, np.full_like(time, 0.6), 0.0, STOP)
+
+
 def test_quadrature_cycles_counts_only_good_cycles():
     time = time_axis()
     vo1 = tone(time)

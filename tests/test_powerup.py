@@ -60,3 +60,13 @@ def test_dead_output_fails():
     data = {"time": time, "vdd": supply(time, 20e-6), "vo1": np.full_like(time, 0.6)}
     with pytest.raises(MeasurementError):
         powerup.measure(data)
+
+
+@pytest.mark.parametrize("initial, expected_pct", [(0.26, 30.0), (0.1, 0.0)])
+def test_start_overshoot_counts_from_the_first_cycle(initial, expected_pct):
+    time = time_axis()
+    vo1 = output(time, 0.15e-3, 0.1e-3, initial)
+    held = (time >= 0.15e-3) & (time < 0.25e-3)
+    vo1[held] = 0.6 + initial * np.sin(2 * np.pi * FREQ * time[held])
+    data = {"time": time, "vdd": supply(time, 20e-6), "vo1": vo1}
+    assert powerup.measure(data)["powerup_overshoot_pct"] == pytest.approx(expected_pct, abs=0.6)
