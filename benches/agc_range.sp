@@ -43,14 +43,42 @@ XH2 vddb 0 inh2 refhi th2 bh2 en agc
 VTH2 th2 th2d 0
 XNH2 th2d th2d 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* gm3 at the preset: the preset current, once measured, into a negres beside a copy of R
+.include cells/negres.spice
+.param ipre=100n
+VGCM gcm 0 {vcm}
+VGOUT gout 0 {vcm}
+VGTAP gtap 0 dc {vcm} ac 1
+IPRE vddb gtail {ipre}
+XG3 vddb 0 gout gtap gcm gtail negres
+VREP rep 0 0.25
+XRREP0 rep rep1 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP1 rep1 rep2 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP2 rep2 rep3 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP3 rep3 rep4 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP4 rep4 rep5 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP5 rep5 rep6 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP6 rep6 rep7 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP7 rep7 rep8 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP8 rep8 rep9 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP9 rep9 rep10 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP10 rep10 rep11 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP11 rep11 rep12 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP12 rep12 rep13 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP13 rep13 rep14 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP14 rep14 rep15 0 sky130_fd_pr__res_high_po_0p35 l=202
+XRREP15 rep15 0 0 sky130_fd_pr__res_high_po_0p35 l=202
+
 .control
 set num_threads=1
-save i(vtl1) i(vtl2) i(vth1) i(vth2) i(vddl1) i(vbl1)
+save i(vtl1) i(vtl2) i(vth1) i(vth2) i(vddl1) i(vbl1) i(vgout) i(vrep)
 tran 0.5u 2.5m
 
-* preset, before the release timer
-meas tran presetlo find i(vtl1) at=138u
-meas tran presethi find i(vth1) at=138u
+* preset, between EN and the release timer
+* Averaged over 20 us, because a single point of the tail current carries the
+* integration ringing of the switch's charge, about 10 % at 0.5 us steps.
+meas tran presetlo avg i(vtl1) from=133u to=153u
+meas tran presethi avg i(vth1) from=133u to=153u
 let preset_na = 0.5*(presetlo + presethi)*1e9
 set itail_preset_na = $&preset_na
 
@@ -74,10 +102,26 @@ let bottom_na = bottom*1e9
 meas tran iddagc avg i(vddl1) from=200u to=300u
 meas tran ibias avg i(vbl1) from=200u to=300u
 let idd_ua = (ibias - iddagc)*1e6
+set itail_max_na = $&top_na
+set itail_min_na = $&bottom_na
+set agc_idd_ua = $&idd_ua
+
+* gm3 R with the preset current, R from its copy
+let preset_a = 0.5*(presetlo + presethi)
+set preset_a = $&preset_a
+alterparam ipre = $preset_a
+reset
+op
+let rmeg = -0.25/i(vrep)/1e6
+set rmeg = $&rmeg
+ac lin 1 50k 50k
+let gm3_preset_r = real(i(vgout))/8*1e6*$rmeg
+set gm3_preset_r = $&gm3_preset_r
 
 echo "itail_preset_na = $itail_preset_na"
-echo "itail_max_na = $&top_na"
-echo "itail_min_na = $&bottom_na"
-echo "agc_idd_ua = $&idd_ua"
+echo "gm3_preset_r = $gm3_preset_r"
+echo "itail_max_na = $itail_max_na"
+echo "itail_min_na = $itail_min_na"
+echo "agc_idd_ua = $agc_idd_ua"
 .endc
 .end

@@ -42,9 +42,9 @@ module napquad(VDD, VSS, EN, VCM, VREF, VO1, VO2);
     parameter real iagc = 5e-9 from (0:inf);        // its tail, the most it can deliver (A)
     parameter real ci = 3.5e-12 from (0:inf);       // integrating capacitor (F)
     parameter real cz = 20e-12 from [0:inf);        // zero capacitor, from the detector output (F)
-    parameter real itop = 350e-9 from (0:inf);      // full steering current (A)
+    parameter real itop = 415e-9 from (0:inf);      // full steering current (A)
     parameter real gsteer = 0.8e-6 from (0:inf);    // steering pair, 1/(Rs + 1/gm + 1/gm) (S)
-    parameter real ipre = 150e-9 from (0:inf);      // preset held while EN is low (A)
+    parameter real ipre = 117e-9 from (0:inf);      // preset held while EN is low, gm3 R near 1.18 (A)
     // enable
     parameter real ven = 0.9 from (0:inf);          // EN threshold (V)
     parameter real gpark = 1e-6 from (0:inf);       // park switch and resets while EN is low (S)

@@ -33,7 +33,9 @@ def cycles_about_tail(time, vo1, start, stop, final_cycles=10):
 
     The tail's mean is the level, so the start-up transient of the DC level does not split cycles.
     """
-    ends, amplitudes = sine.cycle_amplitudes(time, vo1, start, stop)
+    # The level of the first pass comes from the later half only: a long parked or
+    # unpowered stretch at the start would pull the whole window's mean out of the swing.
+    ends, amplitudes = sine.cycle_amplitudes(time, vo1, (start + stop) / 2, stop)
     if len(amplitudes) < final_cycles + 1:
         raise MeasurementError(f"only {len(amplitudes)} cycles after {start:g} s")
     _, tail_values = sine.window(time, vo1, ends[-final_cycles - 1], ends[-1])
