@@ -49,6 +49,28 @@ XMGL good enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMBP bad good VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN bad good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* supply level of the hold's own, so a VCM that follows the supply cannot open it early
+* The stack current (a PFET and an NFET diode, two long units each) grows with
+* VDD less both thresholds, the detect NFET with 3/11 of VDD less one, so the
+* mirror wins above 1.3 to 1.45 V over the corners. The detect source sits on
+* hys, so once good its drive falls by a twentieth, which gives the level its hysteresis.
+XMLP1 lp lp lq VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ long stack, about 30 nA at 1.8 V
+XMLP2 lq lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMLN1 lp lp ln VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMLN2 ln lp lx VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMLS lx EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLM up lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ twice the stack current
+XMLD up rd8 hys VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ width sets the level
+XMLC up EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up at VDD with EN low, where the divider floats up and XMLD would feed the inverter a middle level
+XCLU up VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ outweighs the well junctions that pull up along with a fast supply
+XMLIP low up VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so low is high at a supply far below the regular PFET threshold
+XMLIN low up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* a low supply reads as bad, so the divider keeps its upper ratio, and holds ENI low directly
+* The ENI inverter's PFET is off below about 0.9 V, where the NAND alone leaves ENI near VDD.
+XMLF good low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLE ENI low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * internal enable, EN and good
 XMNAP enib EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNBP enib good VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,6 +83,8 @@ XMEIN ENI enib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * The ramp is discharged by six units of the AGC's bias input in series (about
 * 8 nA), so REL cannot rise before the bias block is up. The delay, about 110 us,
 * lets the AGC's reference charge its 20 pF zero capacitor before the loop starts.
+* The capacitor hangs from VDD and is shorted while ENI is low, so it starts
+* empty at any supply and the ramp follows VDD until the count begins.
 XMTP ramp ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not lvt, whose off leakage at ff_hot is comparable to the 8 nA ramp current
 XMTN1 ramp BIAS rt1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN2 rt1 BIAS rt2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,10 +92,10 @@ XMTN3 rt2 BIAS rt3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 XMTN4 rt3 BIAS rt4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN5 rt4 BIAS rt5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN6 rt5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT ramp VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCT ramp VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * release buffer, long first stage against the slow ramp
-* REL also needs ENI, so it stays low while the supply is too low for the ramp's precharge.
+* REL also needs ENI, so it stays low while the supply is too low for the ramp's reset.
 XMR1P rel1 ramp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR1N rel1 ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR2P rel2 rel1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
