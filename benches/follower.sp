@@ -30,9 +30,32 @@ X2 vdd2 0 in2 out2 bias2 vdd2 follower
 CL2 out2 0 10p
 RL2 out2 0 100k
 
+* copies for the sine runs: 10 pF alone at 50 and 100 kHz, the specification's load at 100 kHz
+VDD3 vdd3 0 {vdd}
+IBIAS3 vddb bias3 250n
+VIN3 in3_src 0 dc {vcm} sin({vcm} 0.2 50k)
+RIN3 in3_src in3 1k
+X3 vdd3 0 in3 out3 bias3 vdd3 follower
+CL3 out3 0 10p
+VDD4 vdd4 0 {vdd}
+IBIAS4 vddb bias4 250n
+VIN4 in4_src 0 dc {vcm} sin({vcm} 0.2 100k)
+RIN4 in4_src in4 1k
+X4 vdd4 0 in4 out4 bias4 vdd4 follower
+CL4 out4 0 10p
+VDD5 vdd5 0 {vdd}
+IBIAS5 vddb bias5 250n
+VIN5 in5_src 0 dc {vcm} sin({vcm} 0.2 100k)
+RIN5 in5_src in5 1k
+X5 vdd5 0 in5 out5 bias5 vdd5 follower
+CL5 out5 0 10p
+RL5 out5 0 100k
+
 .control
 set num_threads=1
-save v(out) i(vdd) i(vin) v(in2) v(out2) i(vdd2) i(vin2)
+save v(out) i(vdd) i(vin) v(in2) v(out2) i(vdd2) i(vin2) v(out3) v(out4) v(out5)
+save @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * power-down, turn-on and steps
 tran 5n 70u 0 5n
@@ -106,30 +129,47 @@ let fol_gain_swing = min($gain_high, gain_low)
 print fol_gain_swing
 alter vshift dc = 0
 
-* distortion and supply current over three whole cycles after two settling cycles
+* distortion over three whole cycles at 50 kHz (six at 100 kHz) after two settling cycles
 tran 50n 100u 40u 50n
-linearize v(out2) i(vdd2)
+linearize v(out2) i(vdd2) v(out3) v(out4) v(out5) @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 let n = length(time) - 1
 let t = time[0,n-1]
-let vo = v(out2)[0,n-1]
-let w = 2*pi*50k
-let a1 = 2*mean(vo*cos(w*t))
-let b1 = 2*mean(vo*sin(w*t))
-let fundamental = a1*a1 + b1*b1
-let k = 2
-let a2 = 2*mean(vo*cos(k*w*t))
-let b2 = 2*mean(vo*sin(k*w*t))
-let fol_hd2_pct = 100*sqrt((a2*a2 + b2*b2)/fundamental)
-let harmonics = 0
-while k < 10
-  let ak = 2*mean(vo*cos(k*w*t))
-  let bk = 2*mean(vo*sin(k*w*t))
-  let harmonics = harmonics + ak*ak + bk*bk
-  let k = k + 1
+foreach copy 2 3 4 5
+  let vo = v(out$copy)[0,n-1]
+  let w = 2*pi*50k
+  if $copy > 3
+    let w = 2*pi*100k
+  end
+  let a1 = 2*mean(vo*cos(w*t))
+  let b1 = 2*mean(vo*sin(w*t))
+  let fundamental = a1*a1 + b1*b1
+  let k = 2
+  let a2 = 2*mean(vo*cos(k*w*t))
+  let b2 = 2*mean(vo*sin(k*w*t))
+  let hd2_$copy = 100*sqrt((a2*a2 + b2*b2)/fundamental)
+  let harmonics = 0
+  while k < 10
+    let ak = 2*mean(vo*cos(k*w*t))
+    let bk = 2*mean(vo*sin(k*w*t))
+    let harmonics = harmonics + ak*ak + bk*bk
+    let k = k + 1
+  end
+  let thd_$copy = 100*sqrt(harmonics/fundamental)
 end
-let fol_thd_pct = 100*sqrt(harmonics/fundamental)
+let fol_hd2_pct = hd2_2
+let fol_thd_pct = thd_2
+let fol_thd_cap_pct = thd_3
+let fol_thd_cap_100k_pct = thd_4
+let fol_thd_100k_pct = thd_5
 let fol_idd_ua = -1e6*mean(i(vdd2)[0,n-1])
-let fol_out_dc_v = mean(vo)
-print fol_hd2_pct fol_thd_pct fol_idd_ua fol_out_dc_v
+let fol_out_dc_v = mean(v(out2)[0,n-1])
+print fol_hd2_pct fol_thd_pct fol_thd_cap_pct fol_thd_cap_100k_pct fol_thd_100k_pct fol_idd_ua fol_out_dc_v
+
+* output PFET current with 10 pF alone: its mean is the standing current, and at 100 kHz its least value
+let mo3 = @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+let mo4 = @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+let fol_pfet_ua = 1e6*mean(abs(mo3[0,n-1]))
+let fol_pfet_min_ua = 1e6*vecmin(abs(mo4[0,n-1]))
+print fol_pfet_ua fol_pfet_min_ua
 .endc
 .end
