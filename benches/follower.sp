@@ -56,6 +56,7 @@ set num_threads=1
 save v(out) i(vdd) i(vin) v(in2) v(out2) i(vdd2) i(vin2) v(out3) v(out4) v(out5)
 save @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.x4.xms0.msky130_fd_pr__nfet_01v8[id] @m.x4.xms1.msky130_fd_pr__nfet_01v8[id] @m.x4.xms2.msky130_fd_pr__nfet_01v8[id] @m.x4.xms3.msky130_fd_pr__nfet_01v8[id] @m.x4.xms4.msky130_fd_pr__nfet_01v8[id] @m.x4.xms5.msky130_fd_pr__nfet_01v8[id] @m.x4.xms6.msky130_fd_pr__nfet_01v8[id] @m.x4.xms7.msky130_fd_pr__nfet_01v8[id] @m.x4.xms8.msky130_fd_pr__nfet_01v8[id] @m.x4.xms9.msky130_fd_pr__nfet_01v8[id] @m.x4.xms10.msky130_fd_pr__nfet_01v8[id] @m.x4.xms11.msky130_fd_pr__nfet_01v8[id]
 
 * power-down, turn-on and steps
 tran 5n 70u 0 5n
@@ -131,7 +132,7 @@ alter vshift dc = 0
 
 * distortion over three whole cycles at 50 kHz (six at 100 kHz) after two settling cycles
 tran 50n 100u 40u 50n
-linearize v(out2) i(vdd2) v(out3) v(out4) v(out5) @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+linearize v(out2) i(vdd2) v(out3) v(out4) v(out5) @m.x4.xms0.msky130_fd_pr__nfet_01v8[id] @m.x4.xms1.msky130_fd_pr__nfet_01v8[id] @m.x4.xms2.msky130_fd_pr__nfet_01v8[id] @m.x4.xms3.msky130_fd_pr__nfet_01v8[id] @m.x4.xms4.msky130_fd_pr__nfet_01v8[id] @m.x4.xms5.msky130_fd_pr__nfet_01v8[id] @m.x4.xms6.msky130_fd_pr__nfet_01v8[id] @m.x4.xms7.msky130_fd_pr__nfet_01v8[id] @m.x4.xms8.msky130_fd_pr__nfet_01v8[id] @m.x4.xms9.msky130_fd_pr__nfet_01v8[id] @m.x4.xms10.msky130_fd_pr__nfet_01v8[id] @m.x4.xms11.msky130_fd_pr__nfet_01v8[id] @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 let n = length(time) - 1
 let t = time[0,n-1]
 foreach copy 2 3 4 5
@@ -165,11 +166,14 @@ let fol_idd_ua = -1e6*mean(i(vdd2)[0,n-1])
 let fol_out_dc_v = mean(v(out2)[0,n-1])
 print fol_hd2_pct fol_thd_pct fol_thd_cap_pct fol_thd_cap_100k_pct fol_thd_100k_pct fol_idd_ua fol_out_dc_v
 
-* output PFET current with 10 pF alone: its mean is the standing current, and at 100 kHz its least value
+* output device currents with 10 pF alone: MO's mean, and the least of MO and of the sink at 100 kHz
 let mo3 = @m.x3.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x3.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 let mo4 = @m.x4.xmo0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x4.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
+let ms4 = @m.x4.xms0.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms1.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms2.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms3.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms4.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms5.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms6.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms7.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms8.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms9.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms10.msky130_fd_pr__nfet_01v8[id] + @m.x4.xms11.msky130_fd_pr__nfet_01v8[id]
 let fol_pfet_ua = 1e6*mean(abs(mo3[0,n-1]))
 let fol_pfet_min_ua = 1e6*vecmin(abs(mo4[0,n-1]))
-print fol_pfet_ua fol_pfet_min_ua
+let fol_sink_min_ua = 1e6*vecmin(abs(ms4[0,n-1]))
+let fol_output_min_ua = min(fol_pfet_min_ua, fol_sink_min_ua)
+print fol_pfet_ua fol_pfet_min_ua fol_sink_min_ua fol_output_min_ua
 .endc
 .end
