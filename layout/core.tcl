@@ -3,71 +3,43 @@
 
 # unit devices: device, w, l, fingers
 array set unit {
-    nsink   {nfet_01v8 2 8 1}
-    psource {pfet_01v8 1 4 1}
-    pcasc   {pfet_01v8 1 0.5 1}
-    enable  {pfet_01v8 0.42 0.15 1}
-    pair    {nfet_01v8_lvt 10 1 1}
-    tailc   {nfet_01v8_lvt 10 1 2}
-    ncasc   {nfet_01v8 4 1 1}
-    ndiode  {nfet_01v8 1 4 1}
-    ldiode  {nfet_01v8_lvt 1 4 1}
-    g3tail  {nfet_01v8 4 8 1}
-    g3pair  {nfet_01v8 16 4 1}
-    g3load  {pfet_01v8 4 4 1}
-    switch  {pfet_01v8 0.42 2 1}
-    fsink   {nfet_01v8 2 4 1}
-    xsource {pfet_01v8_lvt 2 2 1}
-    follow  {nfet_01v8_lvt 10 2 8}
-    drainsw {pfet_01v8_lvt 10 2 1}
-    output  {pfet_01v8_lvt 10 1 1}
-    outsw   {pfet_01v8 10 0.5 1}
-    accum   {pfet_01v8 10 10 4}
-    accend  {pfet_01v8 10 0.5 1}
-    nswitch {nfet_01v8 0.42 0.5 1}
+    nsink   {nfet_01v8 2 8 1}        psource {pfet_01v8 1 4 1}        pcasc   {pfet_01v8 1 0.5 1}
+    enable  {pfet_01v8 0.42 0.15 1}  pair    {nfet_01v8_lvt 10 1 1}   tailc   {nfet_01v8_lvt 10 1 2}
+    ncasc   {nfet_01v8 4 1 1}        ndiode  {nfet_01v8 1 4 1}        ldiode  {nfet_01v8_lvt 1 4 1}
+    g3tail  {nfet_01v8 4 8 1}        g3pair  {nfet_01v8 16 4 1}       g3load  {pfet_01v8 4 4 1}
+    switch  {pfet_01v8 0.42 2 1}     fsink   {nfet_01v8 2 4 1}        xsource {pfet_01v8_lvt 2 2 1}
+    follow  {nfet_01v8_lvt 10 2 8}   drainsw {pfet_01v8_lvt 10 2 1}   output  {pfet_01v8_lvt 10 1 1}
+    outsw   {pfet_01v8 10 0.5 1}     accum   {pfet_01v8 10 10 4}      nswitch {nfet_01v8 0.42 0.5 1}
     pswitch {pfet_01v8 0.42 0.5 1}
 }
 
 # follower units: gate, source, drain
 array set follower_nets {
-    MB {BIAS VSS BIAS}  MR {BIAS VSS PG}  MS {BIAS VSS OUT}
-    MPD {PG VDD PG}  MC {PG VDD X}
-    MF {IN OUT D}  MSW {ENB X D}  MO {X SO OUT}  MEO {ENB VDD SO}
-    XCX {VDD XC XC}
-    MENN {EN VSS ENB}  MOFF {ENB VSS OUT}  MBD {ENB VSS BIAS}
+    MB {BIAS VSS BIAS}  MR {BIAS VSS PG}  MBS {SB VSS SB}  MS {SG VSS OUT}
+    MPD {PG VDD PG}  MC {PG VDD X}  MCB {PG VDD SB}
+    MF {IN OUT D}  MSW {ENB X D}  MO {X SM OUT}  MEO {ENB VDD SO}
+    MENN {EN VSS ENB}  MOFF {ENB VSS OUT}  MBD {ENB VSS BIAS}  MSD {ENB VSS SG}
     MENP {EN VDD ENB}  MXU {EN VDD X}  MGU {EN VDD PG}
 }
 
-# MF's outer two fingers are its end dummies. A 10/10 dummy at each end of the
-# accumulation capacitor would add about 30 fF of n-well on XC, so it gets short
-# 10/0.5 units inside its own ring instead.
-array set end_unit {accum accend}
-
 # follower rows, bottom up: kind, ring net, units and counts
+# MF's outer two fingers are its end dummies.
 set follower_rows {
-    {fsink VSS {MS 2 MB 1 MS 2} nswitch VSS {MENN 1 MOFF 1 MBD 1}}
-    {fsink VSS {MS 3 MR 1 MS 3}}
-    {fsink VSS {MS 5}}
-    {follow OUT {MF 1}}
-    {outsw VDD {MEO 2} output VDD {MO 4} drainsw VDD {MSW 1}}
-    {xsource VDD {MC 4 MPD 1 MC 3}}
-    {xsource VDD {MC 7} pswitch VDD {MENP 1 MXU 1 MGU 1}}
-    {accum XC {XCX 1}}
+    {fsink VSS {MS 3 MB 1 MR 1 MS 3}}
+    {fsink VSS {MS 3 MBS 1 MS 3}}
+    {follow OUT {MF 1} nswitch VSS {MENN 1 MOFF 1 MBD 1 MSD 1}}
+    {outsw VDD {MEO 2} output VDD {MO 4} drainsw VDD {MSW 1} pswitch VDD {MENP 1 MXU 1 MGU 1}}
+    {xsource VDD {MC 5 MPD 1 MCB 1 MC 5}}
 }
 
-# RZ length and CM side (um)
-set rz_length 36
-set cm_size 22
+# RZ, RS and CM sizes, CC's unit and RB's snake (finger length and count) in um
+lassign {28 2 18 30 {16.0 50}} rz_length rs_length cm_size cc_size rb_snake
 
 # resistors: segment length and count per OTA; R's segment, count and tap
-set rs_segment {29.6 8}
-set rpb_segment {30 10}
-set r_segment {202 16 14}
+lassign {{29.6 8} {30 10} {202 16 14}} rs_segment rpb_segment r_segment
 
 # capacitor array: unit size, pitch, node 2 matching unit size
-set mim 25
-set mim_pitch {27.5 35.6}
-set cd_size 5
+lassign {25 {27.5 35.6} 5} mim mim_pitch cd_size
 
 drc off
 units internal
@@ -96,12 +68,7 @@ proc begin {cell} {
     array unset ::span
 }
 
-proc bounds {} {
-    select top cell
-    set b [lmap v [box values] { expr {$v / 200.0} }]
-    select clear
-    return $b
-}
+proc bounds {} { select top cell; set b [lmap v [box values] { expr {$v / 200.0} }]; select clear; return $b }
 
 # placed cell to (x, y); returns its box's half extents
 proc centre {name x y} {
@@ -123,14 +90,12 @@ proc place {name device x y args} {
 set inset 0.18
 
 proc ring {kind} {
-    if {![info exists ::ring($kind)]} {
-        lassign $::unit($kind) device w l nf
-        lassign [place probe $device 0 0 w $w l $l nf $nf] hw hh
-        select cell probe
-        delete
-        set ::ring($kind) [list [expr {$hw - $::inset}] [expr {$hh - $::inset}]]
-    }
-    return $::ring($kind)
+    if {[info exists ::ring($kind)]} { return $::ring($kind) }
+    lassign $::unit($kind) device w l nf
+    lassign [place probe $device 0 0 w $w l $l nf $nf] hw hh
+    select cell probe
+    delete
+    return [set ::ring($kind) [list [expr {$hw - $::inset}] [expr {$hh - $::inset}]]]
 }
 
 # centre line of a row above a channel ending at y, and the next channel's start
@@ -159,10 +124,7 @@ proc group {name y0 slots} {
     return $y
 }
 
-proc touch {name net x} {
-    if {![info exists ::track($name,$net)]} { error "no track $net in $name" }
-    lappend ::span($name,$net) $x
-}
+proc touch {name net x} { if {![info exists ::track($name,$net)]} { error "no track $net in $name" }; lappend ::span($name,$net) $x }
 
 proc ends {key} { return [list [tcl::mathfunc::min {*}$::span($key)] [tcl::mathfunc::max {*}$::span($key)]] }
 proc finish {} {
@@ -173,26 +135,27 @@ proc finish {} {
     }
 }
 
-# via1 at (x, y), metal2 to the track
-proc stub {x y name net} {
-    via1 $x $y
+# metal2 from (x, y) to a track, and with a via1 at (x, y) for a stub
+proc drop {x y name net} {
     rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $::track($name,$net)
     via2 $x $::track($name,$net)
     touch $name $net $x
 }
+proc stub {x y name net} { via1 $x $y; drop $x $y $name $net }
+
+# horizontal metal2 from a via1 at (x1, y) to x2
+proc jog {x1 x2 y} { via1 $x1 $y; rect metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.16}] }
+
+# li contact at (x, y + dy) and metal1 on to (x, y)
+proc contact {x y dy} { tapcon $x [expr {$y + $dy}]; rect metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y + $dy}] }
 
 # metal4 with a via3 on each item (group, group/net or height)
 proc spine {net x items} {
     set ys {}
     foreach item $items {
-        if {[string is double -strict $item]} {
-            set y $item
-        } else {
-            lassign [split $item /] group name
-            if {$name eq ""} { set name $net }
-            set y $::track($group,$name)
-            touch $group $name $x
-        }
+        lassign [split $item /] group name
+        if {$name eq ""} { set name $net }
+        if {[string is double -strict $item]} { set y $item } else { set y $::track($group,$name); touch $group $name $x }
         via3 $x $y
         lappend ys $y
     }
@@ -200,10 +163,7 @@ proc spine {net x items} {
 }
 
 # track end for the level above
-proc terminal {cell net name x} {
-    touch $name $net $x
-    set ::port($cell,$net) [list $x $::track($name,$net)]
-}
+proc terminal {cell net name x} { touch $name $net $x; set ::port($cell,$net) [list $x $::track($name,$net)] }
 
 # source or drain strip k, at its end away from the gate contact
 proc sd {name k group net} {
@@ -232,36 +192,30 @@ proc fingers {name kind x y flip strips sgroup gates ggroup} {
     set right [mos $name $kind $x $y $flip]
     set k 0
     foreach net $strips { sd $name $k $sgroup $net; incr k }
-    set f 0
-    foreach net $gates { gate $name $f $ggroup $net; incr f }
+    set k 0
+    foreach net $gates { gate $name $k $ggroup $net; incr k }
     return $right
 }
 
-# units {name gate source drain} with shared tap rings, and end dummies of the same kind (ends 1) or of the kind given
+# units {name gate source drain} with shared tap rings, and end dummies (ends 1)
 proc row {kind x y units sgroup ggroup ring {ends 1}} {
     set name [lindex $units 0 0]
-    if {$ends ne "0"} { set units [concat [list [list ${name}_D0 $ring $ring $ring]] $units [list [list ${name}_D1 $ring $ring $ring]]] }
-    set last [expr {[llength $units] - 1}]
-    set i 0
+    if {$ends} { set units [concat [list [list ${name}_D0 $ring $ring $ring]] $units [list [list ${name}_D1 $ring $ring $ring]]] }
+    set nf [lindex $::unit($kind) 3]
     foreach unit $units {
         lassign $unit name g s d
-        set type [expr {$ends ni {0 1} && $i in [list 0 $last] ? $ends : $kind}]
-        set nf [lindex $::unit($type) 3]
         set strips {}
         for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
-        set right [fingers $name $type $x $y 0 $strips $sgroup [lrepeat $nf $g] $ggroup]
+        set right [fingers $name $kind $x $y 0 $strips $sgroup [lrepeat $nf $g] $ggroup]
         strap $name -1 $ggroup $ring
         set x [expr {$right - 0.17}]
-        incr i
     }
     strap $name 1 $ggroup $ring
     return $right
 }
 
 # n-well over a PFET row of half height yo
-proc well {x1 x2 y yo dx} {
-    rect nwell [expr {$x1 - $dx}] [expr {$y - $yo - 0.4}] [expr {$x2 + $dx}] [expr {$y + $yo + 0.4}]
-}
+proc well {x1 x2 y yo dx} { rect nwell [expr {$x1 - $dx}] [expr {$y - $yo - 0.4}] [expr {$x2 + $dx}] [expr {$y + $yo + 0.4}] }
 
 # one row between its gate channel (NAME.g) and its strip channel (NAME.s); returns the next y and the row's end
 proc tier {name kind x y units gslots sslots ring {ends 1}} {
@@ -275,11 +229,7 @@ proc tier {name kind x y units gslots sslots ring {ends 1}} {
 # spines side by side from x; returns each net's x
 proc columns {x pitch table} {
     set at {}
-    foreach {net groups} $table {
-        spine $net $x $groups
-        dict set at $net $x
-        set x [expr {$x + $pitch}]
-    }
+    foreach {net groups} $table { spine $net $x $groups; dict set at $net $x; set x [expr {$x + $pitch}] }
     return $at
 }
 
@@ -309,10 +259,7 @@ proc barx {name k} { dict with ::bank($name) {}; return [expr {$x + ($k - ($n - 
 proc heady {name end} { dict with ::bank($name) {}; return [expr {$y + $end * ($l / 2.0 + 1.6)}] }
 proc head {name k end group net} { stub [barx $name $k] [heady $name $end] $group $net }
 
-proc link {name k end} {
-    set y [heady $name $end]
-    rect metal1 [expr {[barx $name $k] - 0.125}] [expr {$y - 0.3}] [expr {[barx $name [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
-}
+proc link {name k end} { set y [heady $name $end]; rect metal1 [expr {[barx $name $k] - 0.125}] [expr {$y - 0.3}] [expr {[barx $name [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}] }
 
 # end bars tied to the tap ring
 proc tiebars {name} {
@@ -439,9 +386,7 @@ begin follower
 # unit lists and the nets each row sends down to its gate channel and up to its strip channel
 set rows {}
 foreach spec $follower_rows {
-    set groups {}
-    set strips {}
-    set gates {}
+    lassign {} groups strips gates
     foreach {kind body names} $spec {
         set units {}
         foreach {name count} $names {
@@ -454,28 +399,27 @@ foreach spec $follower_rows {
         lappend gates $body
         lappend groups $kind $body $units
     }
-    if {$kind eq "follow"} { lappend strips VDD }
+    if {"follow" in $spec} { lappend strips VDD }
     lappend rows [list $groups [lsort -unique $strips] [lsort -unique $gates]]
 }
 
 # Each channel holds the strip tracks of the row below under the gate tracks of
 # the row above, so stubs from the two rows never share a column.
 set y [group fg0 $y_side [lindex $rows 0 2]]
-set x_end 0
-set y_clear 0
+lassign {0 0} x_end y_clear
 for {set r 0} {$r < [llength $rows]} {incr r} {
     lassign [lindex $rows $r] groups strips
     set yo 0
     foreach {kind body units} $groups { set yo [expr {max($yo, [lindex [ring $kind] 1])}] }
-    set lift [expr {$kind eq "follow" ? 2.53 : 0}]
+    set lift [expr {"follow" in $groups ? 2.53 : 0}]
     set y_row [expr {max($y, $y_clear) + $yo + $lift + 0.75}]
     set y [group fs$r [expr {$y_row + $yo + 0.3}] $strips]
     if {$r + 1 < [llength $rows]} { set y [group fg[expr {$r + 1}] $y [lindex $rows $r+1 2]] }
     set x $x_follower
     foreach {kind body units} $groups {
+        set row_of($kind) $r
         if {$kind ne "follow"} {
-            set ends [expr {[info exists end_unit($kind)] ? $end_unit($kind) : 1}]
-            set x [expr {[row $kind $x $y_row $units fs$r fg$r $body $ends] + 1.2}]
+            set x [expr {[row $kind $x $y_row $units fs$r fg$r $body] + 1.2}]
             continue
         }
 
@@ -488,8 +432,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         set gates [concat [list $body] [lrepeat [expr {$nf - 2}] $g] [list $body]]
         set x1 $x
         set x [fingers $name $kind [expr {$x + 2.28}] $y_row 0 $strips fs$r $gates fg$r]
-        strap $name -1 fg$r $body
-        strap $name 1 fg$r $body
+        foreach side {-1 1} { strap $name $side fg$r $body }
         set x [expr {$x + 2.28}]
         set y2 [expr {$y_row + $yo + 2.28}]
         set yt [island $x1 [expr {$y_row - $yo - 2.28}] $x $y2 {} 1]
@@ -499,37 +442,99 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     }
     set x [expr {$x - 1.2}]
     set x_end [expr {max($x_end, $x)}]
-    if {[string match pfet* [lindex $unit($kind) 0]]} {
-        well $x_follower $x $y_row $yo 0.6
-    }
+    lassign [list $y_row $x] row_y($r) row_x($r)
+    if {[string match pfet* [lindex $unit($kind) 0]]} { well $x_follower $x $y_row $yo 0.6 }
 }
 
-# RZ under the end of the capacitor row, from MO's gate track up to the XC track below the row
-set y_xc $track(fs7,XC)
-bank rz [expr {$x_end - 1.0}] [expr {$track(fg7,VDD) - 1.0 - $rz_length - 3.2}] $rz_length 3
-head rz 1 -1 fg4 X
-head rz 1 1 fg7 XC
+# RS after MO's row, its lower head jogged past the ring and up to SM
+set r $row_of(output)
+bank rs_mo [expr {$row_x($r) + 1.5}] [expr {$row_y($r) - $rs_length / 2.0 - 1.6}] $rs_length 3 1
+head rs_mo 1 1 fs$r SO
+jog [barx rs_mo 1] [expr {[barx rs_mo 1] + 2.0}] [heady rs_mo -1]
+drop [expr {[barx rs_mo 1] + 2.0}] [heady rs_mo -1] fs$r SM
+tiebars rs_mo
+
+# Above the rows, RB lies under XC's accumulation capacitor, and CC and CM lie
+# over both. The capacitor is wired in metal2 alone, so no metal3 runs under
+# the MIM plates.
+set last fs[expr {[llength $rows] - 1}]
+set y [group fa $y {SB X SG}]
+set y_r [expr {$y + 1.1}]
+
+# RB. The snake's end contacts carry no metal1, so each gets its own.
+lassign $rb_snake rb_l rb_n
+lassign [place RB0 res_high_po_0p35 0 0 l $rb_l nx $rb_n snake 1 guard 1] hw hh
+set x_rb [expr {$x_follower + 0.2 + $hw}]
+centre RB0 $x_rb [expr {$y_r + $hh}]
+foreach side {-1 1} net {SB SG} {
+    set xs [expr {$x_rb + $side * ($rb_n - 1) * 0.415}]
+    contact $xs [expr {$y_r + 1.36}] 1.1
+    stub $xs [expr {$y_r + 1.36}] fa $net
+}
+
+# accumulation capacitor, four 4-finger rows with XC bars on the right and VDD bars on the left
+lassign [ring accum] xo yo
+set y_acc [expr {$y_r + 2 * $hh + 0.8 + $yo}]
+set x_left [expr {$x_follower - 0.6}]
+set x_right [expr {$x_follower + 2 * $xo + 0.6}]
+for {set i 0} {$i < 4} {incr i} {
+    mos XCX$i accum $x_follower [expr {$y_acc + $i * (2 * $yo - 0.17)}]
+    dict with dev(XCX$i) {
+        set ys [expr {$y + $w / 2.0 - 0.16}]
+        set yg [expr {$y - $w / 2.0 - $bar - 0.16}]
+        for {set k 0} {$k <= $nf} {incr k} { via1 [expr {$x + ($k - $nf / 2.0) * $p}] $ys }
+        for {set k 0} {$k < $nf} {incr k} { via1 [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] $yg }
+        set xs [expr {$x - $xo + 0.085}]
+    }
+    contact $xs $ys -0.45
+    jog $xs $x_right $ys
+    rect metal2 [expr {$x_left - 0.16}] [expr {$yg - 0.16}] [expr {$x_right - 2.0}] [expr {$yg + 0.16}]
+}
+drop $x_left $yg $last VDD
+set y_top [expr {$ys + 1.5}]
+rect nwell [expr {$x_follower - 0.4}] [expr {$y_acc - $yo - 0.4}] [expr {$x_right - 0.2}] $y_top
+
+# RZ right of the capacitor, from the X track up to the XC bars' riser
+bank rz [expr {$x_right + 0.8}] [expr {$y_r + 1.4}] $rz_length 3 1
+head rz 1 -1 fa X
+jog [barx rz 1] $x_right [heady rz 1]
+rect metal2 [expr {$x_right - 0.16}] [heady rz 1] [expr {$x_right + 0.16}] $ys
 tiebars rz
 
-# CM over the XC track, top plate strapped down to it
-set x_cm [expr {$x - $cm_size / 2.0 - 1.0}]
-set y_cm [expr {$y_xc + $cm_size / 2.0 + 2.0}]
-place CM0 cap_mim_m3_1 $x_cm $y_cm w $cm_size l $cm_size ccov 20
-rect metal4 [expr {$x_cm - 1.73}] $y_xc [expr {$x_cm + 0.27}] $y_cm
-via3 [expr {$x_cm - 0.73}] $y_xc
-touch fs7 XC [expr {$x_cm - 0.73}]
-
-# spines, X and XC at the outer edge; OUT also takes CM's bottom plate
-set table {}
-foreach net {VSS BIAS EN ENB PG VDD D OUT X XC} {
-    lappend table $net [lmap key [array names track *,$net] { lindex [split $key ,] 0 }]
+# CC stacked at the left, X and SG strapped down to their tracks, and CM at the top right.
+# CM's top plate keeps 3 um from CC's bottom-plate contact and from the spines.
+set cc_box [expr {$cc_size + 1.86}]
+set x_cc [expr {$x_follower + $cc_box / 2.0}]
+foreach name {CC0 CC1} j {0 1} {
+    set y_cc [expr {$y_r + ($j + 0.5) * ($cc_size + 0.4) + $j}]
+    place $name cap_mim_m3_1 $x_cc $y_cc w $cc_size l $cc_size ccov 20
 }
+rect metal3 [expr {$x_cc - $cc_box / 2.0}] [expr {$y_cc - $cc_size / 2.0 - 1.5}] [expr {$x_cc + $cc_box / 2.0}] [expr {$y_cc - $cc_size / 2.0}]
+set x_cm [expr {$x_follower + $cc_box + 3.0 + $cm_size / 2.0 + 0.73}]
+set y_cm [expr {$y_top - $cm_size / 2.0 - 0.2}]
+place CM0 cap_mim_m3_1 $x_cm $y_cm w $cm_size l $cm_size ccov 20
+foreach net {X SG} dx [list -0.73 [expr {$cc_size / 2.0 + 0.68}]] half {1.0 0.25} {
+    set x [expr {$x_cc + $dx}]
+    rect metal4 [expr {$x - $half}] $track(fa,$net) [expr {$x + $half}] $y_cc
+    via3 $x $track(fa,$net)
+    touch fa $net $x
+}
+
+# CM's top plate down onto the XC riser, clear of both bottom plates
+set y [expr {$y_cm - $cm_size / 2.0 - 2.0}]
+rect metal4 [expr {$x_cm - 1.73}] $y [expr {$x_cm + 0.27}] $y_cm
+foreach via {via2 via3} { $via $x_right $y }
+square metal3 $x_right $y 0.25
+set x_end [expr {max($x_end, $x_cm + $cm_size / 2.0 + 2.0)}]
+
+# spines, X between VDD and SG, and OUT up to CM's bottom plate
+set table [concat {*}[lmap net {VSS BIAS EN ENB PG SB D OUT VDD X SG} { list $net [lmap key [array names track *,$net] { lindex [split $key ,] 0 }] }]]
 set column [columns [expr {$x_end + 1.0}] 0.9 $table]
 set x [dict get $column OUT]
 rect metal4 [expr {$x_cm + $cm_size / 2.0 + 0.43}] [expr {$y_cm - 1.0}] $x [expr {$y_cm + 1.0}]
 rect metal4 [expr {$x - 0.22}] $track(fs0,OUT) [expr {$x + 0.22}] [expr {$y_cm + 1.0}]
-foreach {net group dx} [list VSS fg0 [dict get $column VSS] EN fg0 [dict get $column EN] VDD fs3 [dict get $column VDD] \
-        IN fg3 [expr {$x_follower - 1.0}] OUT fs0 [expr {$x_follower + 2.0}] BIAS fg0 [expr {$x_follower + 2.0}]] {
+foreach {net group dx} [list VSS fg0 [dict get $column VSS] EN fg2 [dict get $column EN] VDD fs3 [dict get $column VDD] \
+        IN fg2 [expr {$x_follower - 1.0}] OUT fs0 [expr {$x_follower + 2.0}] BIAS fg0 [expr {$x_follower + 2.0}]] {
     terminal follower $net $group $dx
 }
 finish
@@ -540,30 +545,20 @@ begin core
 
 proc instance {cell name box mirror} {
     lassign $box x1 y1 x2 y2
-    set x [expr {$mirror ? -$x2 : $x1}]
-    box values [u $x] [u $y1] [u $x] [u $y1]
+    box values [u [expr {$mirror ? -$x2 : $x1}]] [u $y1] [u [expr {$mirror ? -$x2 : $x1}]] [u $y1]
     getcell $cell
     if {$mirror} { sideways }
     identify $name
     select clear
 }
 
-instance ota ota2 $ota_box 0
-instance ota ota1 $ota_box 1
-instance follower follower2 $follower_box 0
-instance follower follower1 $follower_box 1
+foreach cell {ota follower} { instance $cell ${cell}2 [set ${cell}_box] 0; instance $cell ${cell}1 [set ${cell}_box] 1 }
 
 # a subcell port's place in the core, side 1 left (mirrored), 2 right
-proc at {cell net side} {
-    lassign $::port($cell,$net) x y
-    return [list [expr {$side == 1 ? -$x : $x}] $y]
-}
+proc at {cell net side} { lassign $::port($cell,$net) x y; return [list [expr {$side == 1 ? -$x : $x}] $y] }
 
 # spine from a subcell port to a track of the core
-proc riser {cell net side group core} {
-    lassign [at $cell $net $side] x y
-    spine $core $x [list $y $group]
-}
+proc riser {cell net side group core} { lassign [at $cell $net $side] x y; spine $core $x [list $y $group] }
 
 group ct $y_ct $ct_slots
 
@@ -694,7 +689,7 @@ foreach side {1 2} bus [list $bus1 $bus2] {
 # ---------------------------------------------------------------- loss resistor
 
 lassign $r_segment r_l r_n r_tap
-bank r -168.0 $y_side $r_l [expr {$r_n + 2}]
+bank r [expr {-[lindex $follower_box 2] - 2.45}] $y_side $r_l [expr {$r_n + 2}] -1
 for {set k 1} {$k < $r_n} {incr k} { link r $k [expr {$k % 2 ? 1 : -1}] }
 head r 1 -1 ct N1
 head r $r_tap -1 ct TAP
