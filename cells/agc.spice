@@ -116,12 +116,14 @@ XCI G1 VR sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.5 pF, sets the share of IN at
 XMFO VDD FG ZP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS ZP VM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the VR current
 
-* start-up sink on ZP until the follower input lets go of REF
+* start-up sink on ZP while EN is low
 * VR and G1 rise from VSS when the bias comes up and lift ZP through C_z. The
 * follower's own sink follows the VR diodes, which carry little while C_z charges,
-* so this one is a fixed 400 nA from the bias input.
+* so this one is a fixed 400 nA from the bias input. It lets go at EN, together
+* with REF's rise from VSS, so both steps on ZP settle in one go through the
+* preset switch and G1 leaves the preset at VR.
 XMFK ZP BIAS ZK VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight bias units wide
-XMFKS ZK PREA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFKS ZK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower input: REF during preset, IN after; REF opens just before IN closes
 XTRN FG PREL REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -141,11 +143,9 @@ XMTCA TMA PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=
 XMTCB TM PC TMA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
-* three thresholds on the ramp: the ZP sink lets go early, then REF opens just before IN closes
-* The sink's step on ZP must settle while G1 is still held. FG floats between the last
-* two and follows ZP through the follower's gate, so that gap is kept to a few us.
-XMAP PREA TM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, low threshold
-XMAN PREA TM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two thresholds on the ramp: REF opens just before IN closes
+* FG floats between the two and follows ZP through the follower's gate, so that
+* gap is kept to a few us.
 XMLP PREL TM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLN PREL TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down four times XMBN's, a little below its threshold
 XML2P PRELB PREL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
