@@ -275,3 +275,49 @@ The first build and its drawn core were read again as netlists, waveforms and la
      - The coupling network is sized for the trim.
      - detector error at 10 kHz
      - Trim not built yet (listed).
+
+Clean start and any load
+------------------------
+
+The second core was run on a clean clone and then under conditions that its benches did not cover: starts from EN and from the supply, VCM made from the supply, and outputs loaded by 10 pF alone. Every start overshot by a third, a common way of making VCM defeated the power-on hold, and the THD with 10 pF alone missed the specification at ss_cold. The S rows below are those findings. The S1 of the first table is an earlier finding on the trim and is not the same case. The figures are from the sign-off run of this build (``signoff run`` on both configurations at commit e56f837, 2026-12-25), with the whole circuit on the extracted core (the core now drawn with the class-AB follower), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 14 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - This build
+   * - S1
+     - Every start (EN, power-up, an EN glitch, a dip of VDD) reached 262 to 270 mV, 31 to 35 % above the final amplitude, about 0.1 ms after the release, and the AGC needed 0.3 ms more to pull it back. The park starts the loop at the target, and gm3's preset of about 1.5·G1 from a fixed share of the bias current made it grow.
+     - costs settling and an excitation 35 % high at every start
+     - The preset tail comes from a beta-multiplier reference across five of R's own 202 µm poly units, so it follows UT over R's poly and gm3·R at the preset stays near 1.2. The AGC's ZP sink now lets go at the AGC's enable, so G1 leaves the preset within about 2 mV of VR.
+     - ``agc_preset`` (gm3·R), ``start_overshoot``, ``powerup_overshoot``, ``settling_target``, ``powerup_settling_target``
+     - gm3·R at the preset 1.177 (tt), 1.167 (ss_cold), 1.201 (ff_hot). Start overshoot 1.14, 0.09 and 9.37 % on ``osc`` and 1.48, 0.12 and 8.90 % on ``powerup``. Settling from EN 0.159, 0.225 and 0.387 ms, from the supply 0.158, 0.248 and 0.384 ms. ff_hot has the least margin, because its preset is the highest.
+   * - S2
+     - With VCM = VDD/2 from a divider and EN tied to VDD, the comparison of 7/11·VDD with VCM is true at any supply, the internal enable rose near 0.8 V and REL followed at once. The loop started near 580 mV and settled 1.6 ms after VDD reached 95 % at tt, and was still far off at 2.5 ms at ss_cold and ff_hot.
+     - blocks settling from power-up for a common way of making VCM
+     - The hold has a supply level of its own (a PFET and an NFET diode against a tap of its divider, with hysteresis), and its release timer is shorted while ENI is low, so REL lags ENI by the full delay at any supply. Two lvt PFETs on REL park node 2 at VREF and node 1 at VCM, because the core's regular park switch barely conducts with VREF near 1.05 V.
+     - ``por_level_midrail``, ``por_release_midrail``, ``powerup_midrail`` rows
+     - Level with VCM = VDD/2 at 1.375, 1.437 and 1.326 V, ENI to REL 112.5, 132.2 and 95.2 µs. Settled 0.179, 0.248 and 0.384 ms after VDD at 95 % with a 20 µs ramp, 0.426 ms with a 1 ms ramp at tt, amplitude 198.6 to 201.7 mV, overshoot 1.03 to 8.36 %. The rows with VCM at 1.0 V are unchanged (rise 1.571 to 1.572 V).
+   * - S3
+     - With 10 pF and no resistor on each output, VO1's THD was 0.90 % (tt), 1.01 % (ss_cold) and 0.65 % (ff_hot), because the super source follower's PFET kept only 0.25 µA and cut off once a cycle.
+     - the THD limit is missed with a load lighter than the specification's
+     - A class-AB output. The sink (12 units) follows node X through 3.6 pF of MIM with its DC from its own 250 nA diode through 0.8 MΩ of poly, so it falls as the output PFET rises. The X source is 10 units (2.5 µA), the PFET has 2 kΩ in its source, and X is compensated again (28 kΩ, 16 accumulation units, 18 × 18 µm to OUT). Cutting the NFET follower's current alone was tried first and failed (the failure note on the capacitive load).
+     - ``follower_thd_cap``, ``follower_thd_cap_100k``, ``follower_thd_100k``, ``capload_thd``, ``capload_thd_vo2``, ``capload_phase_error``
+     - Follower THD into 10 pF alone 0.014 to 0.018 % at 50 kHz and 0.029 to 0.044 % at 100 kHz, into the specification's load 0.015 to 0.043 % at 100 kHz and 0.004 to 0.015 % at 50 kHz, so ``follower_thd`` is met again. Whole circuit with 10 pF alone: THD of VO1 0.107 to 0.132 %, of VO2 0.091 to 0.129 %, phase error 0.021 to 0.054°. The follower draws 9.94 µA at tt with its load.
+   * - S4
+     - ``layout/core.tcl`` holds the OTA, the follower and the core in one file with one set of track procedures, against the rule of a short script a block.
+     - against the rule of a short script a block
+     - One script a drawn block and one small file of drawing primitives, when the macro is drawn.
+     - read at the review of the macro
+     - The follower was redrawn in the same script, which went from 758 to 753 lines. The split waits for the macro and stays listed.
+   * - S5
+     - The datasheet gave VCM as 1.0 V only.
+     - a range a user needs is not stated
+     - The datasheet states VCM from VDD/2 to 1.0 V.
+     - the ``powerup_midrail`` rows
+     - Stated, with the hold's behaviour for each case, since the ``powerup_midrail`` rows are met at every corner.

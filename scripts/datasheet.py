@@ -18,7 +18,7 @@ END = "<!-- characteristics: end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # benches that instantiate the core, which every configuration simulates as extracted
-WHOLE_CIRCUIT = {"osc", "ratio", "agc", "reenable", "standby", "powerup", "supply"}
+WHOLE_CIRCUIT = {"osc", "osc_capload", "ratio", "agc", "reenable", "standby", "powerup", "powerup_midrail", "supply"}
 
 
 def read_config(path):

@@ -2,7 +2,7 @@
 
 # Crossing runs
 
-These figures were made by `make crossings` on 2026-12-25 from commit 30b469a, in 2.5 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
+These figures were made by `make crossings` on 2026-12-25 from commit e56f837 with uncommitted changes, in 4.1 min of wall time with 4 runs at once. Each block's shortest bench and the whole-circuit osc bench were run once at every crossing below, with `signoff sim CONFIG BENCH --corner NAME --samples 0`. The osc and core benches simulate the extracted core, and the other block benches their schematics. The figures and the row verdicts are given as signoff printed them, and the limits are the specification's.
 
 Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amplitude) were not run, because each crossing is a single run. Rows that the specification sets at tt alone are still judged here, because `--corner` replaces each row's corners, so their verdicts at a crossing are given for information and do not bind.
 
@@ -18,17 +18,18 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 
 ## Misses and failed runs
 
-- osc at ss_cold_low: frequency missed, 64.4057 kHz (at least 37.5, at most 62.5) at ss_cold_low.
-- osc at ss_cold_low: thd_target missed, 0.202559 % (at most 0.15) at ss_cold_low.
-- osc at ss_cold_low: thd_vo2_target missed, 0.210265 % (at most 0.15) at ss_cold_low.
-- osc at ff_hot_1v7_high: frequency missed, 36.8944 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
-- osc at tt_cold_low: frequency missed, 63.1659 kHz (at least 37.5, at most 62.5) at tt_cold_low.
-- osc at tt_cold_low: thd_target missed, 0.176752 % (at most 0.15) at tt_cold_low.
-- osc at tt_cold_low: thd_vo2_target missed, 0.186648 % (at most 0.15) at tt_cold_low.
-- follower at ff_hot_1v7_low: follower_current missed, 10.40462 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
-- follower at ff_hot_1v7_high: follower_current missed, 10.40465 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
-- follower at ff_cold_high: follower_overshoot missed, 11.10476 % (at most 10) at ff_cold_high.
-- follower at tt_hot_high: follower_current missed, 10.19368 uA (at most 10) at tt_hot_high, a row set at tt only.
+- osc at ss_cold_low: frequency missed, 64.3786 kHz (at least 37.5, at most 62.5) at ss_cold_low.
+- osc at ss_cold_low: thd_target missed, 0.193639 % (at most 0.15) at ss_cold_low.
+- osc at ss_cold_low: thd_vo2_target missed, 0.170611 % (at most 0.15) at ss_cold_low.
+- osc at ff_hot_1v7_high: frequency missed, 36.8838 kHz (at least 37.5, at most 62.5) at ff_hot_1v7_high.
+- osc at tt_cold_low: frequency missed, 63.1408 kHz (at least 37.5, at most 62.5) at tt_cold_low.
+- osc at tt_cold_low: thd_target missed, 0.164511 % (at most 0.15) at tt_cold_low.
+- osc at tt_cold_low: thd_vo2_target missed, 0.150725 % (at most 0.15) at tt_cold_low.
+- follower at ff_hot_1v7_low: follower_current missed, 10.52387 uA (at most 10) at ff_hot_1v7_low, a row set at tt only.
+- follower at ff_hot_1v7_high: follower_current missed, 10.53498 uA (at most 10) at ff_hot_1v7_high, a row set at tt only.
+- follower at ff_cold_high: follower_current missed, 10.05892 uA (at most 10) at ff_cold_high, a row set at tt only.
+- follower at ff_cold_high: follower_overshoot missed, 10.69778 % (at most 10) at ff_cold_high.
+- follower at tt_hot_high: follower_current missed, 10.30473 uA (at most 10) at tt_hot_high, a row set at tt only.
 
 ## Figures
 
@@ -37,13 +38,14 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| freq_khz | 64.406 | 38.784 | 58.029 | 36.894 | 39.108 | 63.166 | 37.88 |
-| phase_error_deg | 0.045635 | 0.046932 | 0.020328 | 0.062806 | 0.06496 | 0.029421 | 0.051682 |
-| thd_pct | 0.20256 | 0.081545 | 0.13897 | 0.061066 | 0.071252 | 0.17675 | 0.071475 |
-| thd_vo2_pct | 0.21027 | 0.09738 | 0.14966 | 0.079083 | 0.082232 | 0.18665 | 0.085402 |
-| amplitude_mv | 202.25 | 199.11 | 198.35 | 198.21 | 201.53 | 201.78 | 198.67 |
-| settle_ms | 0.13227 | 0.81668 | 0.49555 | 0.8517 | 0.77845 | 0.37665 | 0.89433 |
-| idd_ua | 34.014 | 35.055 | 36.3 | 36.144 | 35.104 | 34.632 | 35.659 |
+| freq_khz | 64.379 | 38.771 | 58.007 | 36.884 | 39.098 | 63.141 | 37.868 |
+| phase_error_deg | 0.05624 | 0.040308 | 0.030122 | 0.056975 | 0.062623 | 0.039029 | 0.04461 |
+| thd_pct | 0.19364 | 0.082459 | 0.13105 | 0.072395 | 0.085862 | 0.16451 | 0.072046 |
+| thd_vo2_pct | 0.17061 | 0.072007 | 0.12391 | 0.058563 | 0.060452 | 0.15072 | 0.062768 |
+| amplitude_mv | 202.16 | 199.16 | 198.33 | 198.21 | 201.46 | 201.71 | 198.78 |
+| settle_ms | 0.15273 | 0.14658 | 0.11705 | 0.14628 | 0.18802 | 0.14038 | 0.15316 |
+| start_overshoot_pct | 0.20282 | 0.009447 | 4.9343 | 1.3846 | 1.7693 | 1.1642 | 2.9157 |
+| idd_ua | 34.3 | 35.405 | 37.08 | 36.715 | 35.669 | 35.136 | 36.225 |
 | quadrature_cycles | 31 | 18 | 28 | 18 | 18 | 31 | 18 |
 | row phase_error (at most 1) | met | met | met | met | met | met | met |
 | row frequency (at least 37.5, at most 62.5) | **missed** | met | met | **missed** | met | **missed** | met |
@@ -54,6 +56,8 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | row function_tt (at least 15), set at tt only | met | met | met | met | met | met | met |
 | row function (at least 15) | met | met | met | met | met | met | met |
 | row phase_error_stretch (at most 0.3), set at tt only | met | met | met | met | met | met | met |
+| row start_overshoot (at most 10) | met | met | met | met | met | met | met |
+| row settling_target (at most 0.4) | met | met | met | met | met | met | met |
 | row thd_vo2 (at most 1) | met | met | met | met | met | met | met |
 | row thd_target (at most 0.15) | **missed** | met | met | met | met | **missed** | met |
 | row thd_vo2_target (at most 0.15) | **missed** | met | met | met | met | **missed** | met |
@@ -87,45 +91,49 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| out_off | 4.9829e-08 | 2.7872e-07 | 8.147e-06 | 8.147e-06 | 8.6572e-08 | 4.8047e-08 | 1.2919e-06 |
-| idd_off | -1.2218e-11 | -4.2465e-11 | -1.4545e-09 | -1.4545e-09 | -2.6205e-11 | -1.4024e-11 | -2.1833e-10 |
-| fol_off_out_mv | 4.9829e-05 | 0.00027872 | 0.008147 | 0.008147 | 8.6572e-05 | 4.8047e-05 | 0.0012919 |
-| fol_off_idd_na | 0.012218 | 0.042465 | 1.4545 | 1.4545 | 0.026205 | 0.014024 | 0.21833 |
-| out_on | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
-| fol_start_us | 1.5339 | 1.4817 | 1.3437 | 1.3673 | 1.3816 | 1.4573 | 1.4159 |
-| qin | 4.955e-13 | 5.3127e-13 | 5.7279e-13 | 5.7295e-13 | 5.4042e-13 | 5.1718e-13 | 5.5357e-13 |
-| fol_gate_charge_pc | 0.4955 | 0.53127 | 0.57279 | 0.57295 | 0.54042 | 0.51718 | 0.55357 |
-| b1 | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
-| p1 | 0.5655 | 0.61599 | 0.65788 | 0.65762 | 0.60842 | 0.58696 | 0.63753 |
-| f1 | 0.56425 | 0.61499 | 0.65647 | 0.65647 | 0.60701 | 0.58573 | 0.63646 |
-| p2 | 0.54283 | 0.5941 | 0.635 | 0.63561 | 0.58613 | 0.56435 | 0.61558 |
-| f2 | 0.5445 | 0.59523 | 0.63671 | 0.63671 | 0.58724 | 0.56596 | 0.61669 |
-| b3 | 0.77152 | 0.82246 | 0.86393 | 0.86393 | 0.8146 | 0.79322 | 0.84403 |
-| p3 | 0.79259 | 0.84367 | 0.88511 | 0.88537 | 0.83656 | 0.81436 | 0.86538 |
-| f3 | 0.79124 | 0.8422 | 0.88369 | 0.88369 | 0.83437 | 0.81298 | 0.8638 |
-| p4 | 0.77002 | 0.82131 | 0.86237 | 0.86273 | 0.81329 | 0.79175 | 0.84287 |
-| f4 | 0.77152 | 0.82246 | 0.86393 | 0.86393 | 0.8146 | 0.79322 | 0.84403 |
-| b5 | 0.29762 | 0.34821 | 0.38987 | 0.38987 | 0.34014 | 0.31894 | 0.36964 |
-| p5 | 0.31872 | 0.36879 | 0.41116 | 0.41043 | 0.36057 | 0.34 | 0.3902 |
-| f5 | 0.31737 | 0.36796 | 0.4096 | 0.4096 | 0.3599 | 0.33869 | 0.38939 |
-| p6 | 0.29581 | 0.3469 | 0.38793 | 0.38861 | 0.33896 | 0.31715 | 0.36837 |
-| f6 | 0.29762 | 0.34821 | 0.38987 | 0.38987 | 0.34014 | 0.31894 | 0.36964 |
-| fol_overshoot_vcm_pct | 8.4316 | 5.7279 | 8.6953 | 5.7835 | 7.1051 | 8.1843 | 5.6342 |
-| fol_overshoot_high_pct | 7.6375 | 7.4579 | 7.9087 | 8.5242 | 11.105 | 7.4834 | 7.975 |
-| fol_overshoot_low_pct | 9.1976 | 6.5942 | 9.7958 | 6.3689 | 5.9623 | 9.061 | 6.4271 |
-| fol_overshoot_pct | 9.1976 | 7.4579 | 9.7958 | 8.5242 | 11.105 | 9.061 | 7.975 |
-| fol_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98875 | 0.98852 | 0.9887 |
-| fol_phase_deg | 0.35134 | 0.45979 | 0.38992 | 0.45026 | 0.38233 | 0.33876 | 0.45059 |
-| fol_cin_ff | 24.304 | 23.35 | 24.235 | 24.295 | 23.85 | 23.696 | 23.306 |
+| out_off | 4.9829e-08 | 2.7872e-07 | 8.147e-06 | 8.147e-06 | 8.6571e-08 | 4.8047e-08 | 1.2919e-06 |
+| idd_off | -1.396e-11 | -5.7088e-11 | -2.2231e-09 | -2.2231e-09 | -3.7952e-11 | -1.6492e-11 | -3.2642e-10 |
+| fol_off_out_mv | 4.9829e-05 | 0.00027872 | 0.008147 | 0.008147 | 8.6571e-05 | 4.8047e-05 | 0.0012919 |
+| fol_off_idd_na | 0.01396 | 0.057088 | 2.2231 | 2.2231 | 0.037952 | 0.016492 | 0.32642 |
+| out_on | 0.55591 | 0.60858 | 0.65063 | 0.6504 | 0.59901 | 0.57763 | 0.63028 |
+| fol_start_us | 1.8382 | 1.9616 | 0.41021 | 1.2174 | 2.114 | 1.8514 | 1.7489 |
+| qin | 5.0116e-13 | 5.3865e-13 | 5.7945e-13 | 5.7977e-13 | 5.4664e-13 | 5.2356e-13 | 5.608e-13 |
+| fol_gate_charge_pc | 0.50116 | 0.53865 | 0.57945 | 0.57976 | 0.54664 | 0.52356 | 0.5608 |
+| b1 | 0.55623 | 0.60876 | 0.65082 | 0.65052 | 0.59912 | 0.57793 | 0.63044 |
+| p1 | 0.57661 | 0.62889 | 0.67134 | 0.67103 | 0.61973 | 0.59839 | 0.6508 |
+| f1 | 0.57622 | 0.62867 | 0.67066 | 0.67035 | 0.61898 | 0.59786 | 0.65033 |
+| p2 | 0.55599 | 0.60861 | 0.65028 | 0.65 | 0.59852 | 0.57756 | 0.63011 |
+| f2 | 0.55668 | 0.60907 | 0.65101 | 0.65069 | 0.59931 | 0.57826 | 0.63069 |
+| b3 | 0.78385 | 0.83653 | 0.87818 | 0.87792 | 0.82675 | 0.80559 | 0.85815 |
+| p3 | 0.80449 | 0.85745 | 0.89886 | 0.89918 | 0.84855 | 0.82643 | 0.87928 |
+| f3 | 0.80355 | 0.85629 | 0.89794 | 0.89768 | 0.84653 | 0.82535 | 0.87793 |
+| p4 | 0.78317 | 0.83571 | 0.87748 | 0.87681 | 0.82523 | 0.80483 | 0.85717 |
+| f4 | 0.78391 | 0.83663 | 0.87825 | 0.87799 | 0.82682 | 0.80566 | 0.85824 |
+| b5 | 0.3107 | 0.36327 | 0.40469 | 0.40451 | 0.35297 | 0.33197 | 0.38459 |
+| p5 | 0.33112 | 0.38412 | 0.42522 | 0.42575 | 0.37479 | 0.35251 | 0.40565 |
+| f5 | 0.33033 | 0.38294 | 0.42434 | 0.42421 | 0.37268 | 0.35162 | 0.40427 |
+| p6 | 0.31002 | 0.36245 | 0.40392 | 0.40341 | 0.35144 | 0.33125 | 0.38361 |
+| f6 | 0.31056 | 0.36317 | 0.40457 | 0.40445 | 0.35291 | 0.33184 | 0.3845 |
+| fol_overshoot_vcm_pct | 3.5433 | 2.3453 | 3.7324 | 3.5109 | 4.047 | 3.5882 | 2.9839 |
+| fol_overshoot_high_pct | 4.796 | 5.8796 | 4.6369 | 7.582 | 10.232 | 5.4308 | 6.8277 |
+| fol_overshoot_low_pct | 4.0409 | 5.977 | 4.5026 | 7.8258 | 10.698 | 4.5428 | 6.9775 |
+| fol_overshoot_pct | 4.796 | 5.977 | 4.6369 | 7.8258 | 10.698 | 5.4308 | 6.9775 |
+| fol_gain | 0.9857 | 0.98608 | 0.98633 | 0.98632 | 0.987 | 0.9865 | 0.98659 |
+| fol_phase_deg | 0.60392 | 0.72031 | 0.64651 | 0.66699 | 0.5581 | 0.57373 | 0.68869 |
+| fol_cin_ff | 24.932 | 24.05 | 24.714 | 24.629 | 24.137 | 24.259 | 23.823 |
 | row follower_gain (at least 0.95) | met | met | met | met | met | met | met |
 | row follower_hd2 (at most 0.3) | met | met | met | met | met | met | met |
-| row follower_current (at most 10), set at tt only | met | met | **missed** | **missed** | met | met | **missed** |
+| row follower_current (at most 10), set at tt only | met | met | **missed** | **missed** | **missed** | met | **missed** |
 | row follower_gain_swing (at least 0.95) | met | met | met | met | met | met | met |
 | row follower_thd (at most 0.05) | met | met | met | met | met | met | met |
 | row follower_overshoot (at most 10) | met | met | met | met | **missed** | met | met |
 | row follower_off_output (at most 1) | met | met | met | met | met | met | met |
 | row follower_off_current (at most 50) | met | met | met | met | met | met | met |
 | row follower_start (at most 5) | met | met | met | met | met | met | met |
+| row follower_thd_cap (at most 0.05) | met | met | met | met | met | met | met |
+| row follower_thd_cap_100k (at most 0.05) | met | met | met | met | met | met | met |
+| row follower_thd_100k (at most 0.05) | met | met | met | met | met | met | met |
+| row follower_pfet_standing (at least 0.2) | met | met | met | met | met | met | met |
 
 ### gm3 (negres)
 
@@ -148,11 +156,11 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| det_error_mv | 3.9206 | -1.3318 | -0.70252 | -2.4815 | 0.40347 | 3.4491 | -1.8144 |
-| det_gain | 0.9472 | 0.95523 | 0.94893 | 0.95405 | 0.95866 | 0.94983 | 0.95612 |
-| det_ripple_mv | 6.8792 | 5.5946 | 8.3097 | 7.7714 | 8.2453 | 8.2316 | 6.5763 |
+| det_error_mv | 3.877 | -1.3611 | -0.7217 | -2.4877 | 0.38015 | 3.4056 | -1.8426 |
+| det_gain | 0.94771 | 0.95558 | 0.94899 | 0.9539 | 0.95885 | 0.95031 | 0.95632 |
+| det_ripple_mv | 6.878 | 5.5765 | 8.3087 | 7.76 | 8.2295 | 8.2289 | 6.5613 |
 | det_idd_ua | 1.3395 | 1.3722 | 1.394 | 1.394 | 1.3725 | 1.3556 | 1.387 |
-| det_lag_deg | 8.1136 | 8.1418 | 8.3117 | 7.6527 | 8.0566 | 8.3222 | 7.9089 |
+| det_lag_deg | 8.1045 | 8.148 | 8.3053 | 7.669 | 8.0851 | 8.3305 | 7.9369 |
 | row detector_error (at least -10, at most 10) | met | met | met | met | met | met | met |
 | row detector_current (at most 4), set at tt only | met | met | met | met | met | met | met |
 
@@ -161,19 +169,20 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | | ss_cold_low | ss_hot_high | ff_hot_1v7_low | ff_hot_1v7_high | ff_cold_high | tt_cold_low | tt_hot_high |
 |---|---|---|---|---|---|---|---|
 | run | ran | ran | ran | ran | ran | ran | ran |
-| presetlo | 1.5307e-07 | 1.5277e-07 | 1.5846e-07 | 1.581e-07 | 1.599e-07 | 1.5485e-07 | 1.5643e-07 |
-| presethi | 1.5383e-07 | 1.5278e-07 | 1.5846e-07 | 1.5812e-07 | 1.5992e-07 | 1.5488e-07 | 1.5647e-07 |
-| toplo | 3.4527e-07 | 3.4194e-07 | 3.4348e-07 | 3.3039e-07 | 3.4764e-07 | 3.4744e-07 | 3.3854e-07 |
-| tophi | 3.4527e-07 | 3.4206e-07 | 3.4355e-07 | 3.3053e-07 | 3.4766e-07 | 3.4744e-07 | 3.3864e-07 |
-| bottomlo | 1.2037e-08 | 1.4061e-08 | 1.8482e-08 | 1.849e-08 | 1.7477e-08 | 1.459e-08 | 1.6182e-08 |
-| bottomhi | 1.1978e-08 | 1.401e-08 | 1.84e-08 | 1.8408e-08 | 1.738e-08 | 1.4512e-08 | 1.6116e-08 |
-| iddagc | -9.1406e-07 | -9.3245e-07 | -9.6476e-07 | -9.7074e-07 | -9.7569e-07 | -9.3705e-07 | -9.6071e-07 |
+| presetlo | 1.2814e-07 | 1.1862e-07 | 1.4711e-07 | 1.1283e-07 | 9.359e-08 | 1.256e-07 | 1.1564e-07 |
+| presethi | 1.2808e-07 | 1.1861e-07 | 1.4711e-07 | 1.1283e-07 | 9.3587e-08 | 1.2558e-07 | 1.1564e-07 |
+| toplo | 5.2428e-07 | 3.6967e-07 | 4.2078e-07 | 3.1583e-07 | 3.4869e-07 | 4.9563e-07 | 3.4338e-07 |
+| tophi | 5.2466e-07 | 3.7017e-07 | 4.2117e-07 | 3.1613e-07 | 3.4897e-07 | 4.9599e-07 | 3.4369e-07 |
+| bottomlo | 1.2023e-08 | 1.4048e-08 | 1.8476e-08 | 1.8472e-08 | 1.745e-08 | 1.4579e-08 | 1.6169e-08 |
+| bottomhi | 1.1964e-08 | 1.3998e-08 | 1.8394e-08 | 1.839e-08 | 1.7353e-08 | 1.4501e-08 | 1.6102e-08 |
+| iddagc | -1.309e-06 | -1.2356e-06 | -1.4553e-06 | -1.2136e-06 | -1.1036e-06 | -1.3085e-06 | -1.2323e-06 |
 | ibias | 2.5144e-07 | 2.519e-07 | 2.5269e-07 | 2.5269e-07 | 2.5303e-07 | 2.5221e-07 | 2.5266e-07 |
-| itail_preset_na | 153.45 | 152.78 | 158.46 | 158.11 | 159.91 | 154.87 | 156.45 |
-| itail_max_na | 345.27 | 341.94 | 343.48 | 330.39 | 347.64 | 347.44 | 338.54 |
-| itail_min_na | 12.037 | 14.061 | 18.482 | 18.49 | 17.477 | 14.59 | 16.182 |
-| agc_idd_ua | 1.1655 | 1.1844 | 1.2174 | 1.2234 | 1.2287 | 1.1893 | 1.2134 |
-| row agc_preset (at least 120, at most 180) | met | met | met | met | met | met | met |
+| itail_preset_na | 128.11 | 118.62 | 147.11 | 112.83 | 93.589 | 125.59 | 115.64 |
+| gm3_preset_r | 1.1288 | 1.2011 | 1.1898 | 1.2324 | 1.2087 | 1.1518 | 1.2173 |
+| itail_max_na | 524.28 | 369.67 | 420.78 | 315.83 | 348.69 | 495.62 | 343.38 |
+| itail_min_na | 12.023 | 14.048 | 18.476 | 18.472 | 17.45 | 14.579 | 16.169 |
+| agc_idd_ua | 1.5604 | 1.4875 | 1.708 | 1.4663 | 1.3566 | 1.5607 | 1.485 |
+| row agc_preset (at least 1.05, at most 1.3) | met | met | met | met | met | met | met |
 | row agc_top (at least 300) | met | met | met | met | met | met | met |
 | row agc_bottom (at most 50) | met | met | met | met | met | met | met |
 | row agc_current (at most 2), set at tt only | met | met | met | met | met | met | met |
@@ -203,26 +212,26 @@ Mismatch rows (ota_gm_match, amplitude_ratio, mismatch_phase_error, mismatch_amp
 | gm1_us | 3.8716 | 2.9102 | 3.4693 | 2.7631 | 2.9288 | 3.787 | 2.8382 |
 | gm1_phase_deg | -0.22982 | -0.24179 | -0.23269 | -0.22714 | -0.1999 | -0.21816 | -0.23332 |
 | gm2_us | 3.8709 | 2.9106 | 3.468 | 2.7625 | 2.9283 | 3.786 | 2.8383 |
-| gm2_phase_deg | -0.0096252 | 0.063516 | 0.0011652 | 0.079584 | 0.091152 | 0.0023853 | 0.072799 |
-| g1_ns | 382.66 | 275.34 | 344.54 | 257.4 | 266.99 | 369.99 | 266.22 |
-| g2_ns | 1.0403 | -0.075937 | 0.71346 | -0.028716 | -0.042896 | 0.8299 | -0.20544 |
-| c1_pf | 9.3819 | 11.825 | 9.3785 | 11.82 | 11.818 | 9.3786 | 11.822 |
-| c2_pf | 9.3678 | 11.828 | 9.3679 | 11.828 | 11.826 | 9.3666 | 11.827 |
-| cc_ff | 1.8878 | 1.9342 | 2.0091 | 2.0037 | 1.9082 | 1.8993 | 1.9531 |
-| fol1_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98874 | 0.98852 | 0.98869 |
-| fol2_gain | 0.98785 | 0.98845 | 0.98817 | 0.98806 | 0.98875 | 0.98852 | 0.98869 |
-| vsh1_mv | -455.5 | -404.77 | -363.29 | -363.29 | -412.76 | -434.04 | -383.31 |
-| vsh2_mv | -455.5 | -404.77 | -363.29 | -363.29 | -412.76 | -434.04 | -383.31 |
-| gm3_us | 0.32461 | 0.26693 | 0.26901 | 0.26848 | 0.32759 | 0.32662 | 0.26823 |
-| vk_mv | 77.016 | 93.657 | 92.932 | 93.118 | 76.315 | 76.543 | 93.203 |
-| gm3_linearity | 0.96831 | 0.97384 | 0.973 | 0.97319 | 0.96811 | 0.96842 | 0.97374 |
-| int2_phase_error_deg | 0.010627 | 0.062345 | 0.015055 | 0.079142 | 0.09049 | 0.018544 | 0.069631 |
-| ratio_db | -0.0057913 | 0.00039494 | -0.0033055 | 0.0038976 | 0.0039672 | -0.0044497 | 0.001894 |
-| freq_khz | 65.721 | 39.167 | 58.897 | 37.188 | 39.426 | 64.298 | 38.203 |
+| gm2_phase_deg | -0.0096308 | 0.06351 | 0.0011596 | 0.079579 | 0.091146 | 0.0023796 | 0.072794 |
+| g1_ns | 382.22 | 274.85 | 344.09 | 257.04 | 266.73 | 369.58 | 265.79 |
+| g2_ns | 0.60217 | -0.56109 | 0.26077 | -0.39656 | -0.30905 | 0.42041 | -0.63308 |
+| c1_pf | 9.3856 | 11.829 | 9.3819 | 11.824 | 11.821 | 9.3821 | 11.825 |
+| c2_pf | 9.3701 | 11.83 | 9.3701 | 11.83 | 11.828 | 9.3688 | 11.829 |
+| cc_ff | 1.8878 | 1.9342 | 2.0091 | 2.0037 | 1.9082 | 1.8993 | 1.953 |
+| fol1_gain | 0.98576 | 0.98612 | 0.98639 | 0.98635 | 0.98702 | 0.98656 | 0.98662 |
+| fol2_gain | 0.98576 | 0.98613 | 0.98639 | 0.98635 | 0.98702 | 0.98656 | 0.98663 |
+| vsh1_mv | -442.84 | -390.18 | -348.77 | -348.91 | -400.24 | -421.39 | -368.76 |
+| vsh2_mv | -442.84 | -390.18 | -348.77 | -348.91 | -400.24 | -421.39 | -368.76 |
+| gm3_us | 0.32459 | 0.26691 | 0.269 | 0.26845 | 0.32756 | 0.3266 | 0.26821 |
+| vk_mv | 77.02 | 93.665 | 92.938 | 93.127 | 76.322 | 76.546 | 93.211 |
+| gm3_linearity | 0.96832 | 0.97386 | 0.97302 | 0.97321 | 0.96813 | 0.96844 | 0.97376 |
+| int2_phase_error_deg | 0.0020898 | 0.054861 | 0.0062352 | 0.073465 | 0.086381 | 0.010564 | 0.063033 |
+| ratio_db | -0.0063865 | -7.8702e-05 | -0.0039 | 0.0034239 | 0.0034925 | -0.0050452 | 0.0014203 |
+| freq_khz | 65.7 | 39.157 | 58.879 | 37.179 | 39.417 | 64.278 | 38.193 |
 | ota1_compression_pct | 2.2493 | 1.0692 | 1.8221 | 0.90026 | 0.89721 | 2.0561 | 0.98063 |
 | ota2_compression_pct | 2.214 | 1.0179 | 1.7832 | 0.8486 | 0.84921 | 2.0202 | 0.9282 |
-| fol1_a2 | -0.00091548 | -0.00032912 | 0.00095674 | 0.00095674 | 0.00014133 | -0.000121 | 0.00036079 |
-| fol2_a2 | -0.00091548 | -0.00032912 | 0.00095674 | 0.00095674 | 0.00014133 | -0.000121 | 0.00036079 |
+| fol1_a2 | -0.0018869 | -0.0011556 | 8.7256e-05 | 4.9041e-05 | -0.00048996 | -0.00074108 | -0.00028874 |
+| fol2_a2 | -0.0018869 | -0.0011556 | 8.7256e-05 | 4.9041e-05 | -0.00048996 | -0.00074108 | -0.00028874 |
 | row integrator_phase (at most 1) | met | met | met | met | met | met | met |
 | row coupling (at most 10) | met | met | met | met | met | met | met |
 | row systematic_ratio (at least -0.05, at most 0.05) | met | met | met | met | met | met | met |
