@@ -70,3 +70,13 @@ def test_start_overshoot_counts_from_the_first_cycle(initial, expected_pct):
     vo1[held] = 0.6 + initial * np.sin(2 * np.pi * FREQ * time[held])
     data = {"time": time, "vdd": supply(time, 20e-6), "vo1": vo1}
     assert powerup.measure(data)["powerup_overshoot_pct"] == pytest.approx(expected_pct, abs=0.6)
+
+
+def test_a_long_unpowered_stretch_does_not_hide_the_cycles():
+    time = time_axis()
+    ramp, start, tau = 1e-3, 1.05e-3, 0.1e-3
+    vo1 = output(time, start, tau, 0.3)
+    vo1[time < start] = 0.0
+    data = {"time": time, "vdd": supply(time, ramp), "vo1": vo1}
+    expected_ms = 1e3 * (start + tau * np.log(0.1 / (0.05 * 0.2)) - 0.95 * ramp)
+    assert powerup.measure(data)["powerup_settle_ms"] == pytest.approx(expected_ms, abs=0.025)
