@@ -161,7 +161,7 @@ The model's phase error holds only the G2 term, because its OTAs have no excess 
 
 ### Standard library
 
-`make stdlib` runs the whole circuit at tt through the kit's standard ngspice library, with the core as its schematic. A run at commit e56f837 on 2026-12-25 printed the figures below. The kit's standard library gives each `res_high_po_0p35` segment about 3.6 kΩ more than the sign-off library does (33.3 kΩ against 29.7 kΩ for a 29.6 µm segment at tt), so each OTA's Rs is about 12 % higher and the frequency lower.
+`make stdlib` runs the whole circuit at tt through the kit's standard ngspice library, with the core as its schematic. A run at commit e56f837 on 2026-12-25 printed the figures below, and the CI run at 7860cfa printed the same. The kit's standard library gives each `res_high_po_0p35` segment about 3.6 kΩ more than the sign-off library does (33.3 kΩ against 29.7 kΩ for a 29.6 µm segment at tt), so each OTA's Rs is about 12 % higher and the frequency lower.
 
 | Figure | Standard library, schematic | Sign-off library, extracted core |
 |---|---|---|
@@ -227,9 +227,9 @@ make plots      # the datasheet's plots from their own osc runs
 make datasheet  # the datasheet's characteristics table from the last signoff run
 ```
 
-`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took 9 min 12 s of wall time on 8 cores on 2026-12-25, in a clean clone with an empty HOME.
+`make osc CORNER=ss_cold` picks another corner, and `make sim BENCH=ota CORNER=ff_hot` runs any one bench. The whole-circuit benches simulate the extracted core, so both targets draw the core first. One `osc` run took 51 s on one core on 2026-12-25, with the extraction of the core. The whole CI run (`.ci/run`: the tests, the layout, the model, `signoff run` on both configurations with their planted faults, and `make stdlib`) took 12 min 28 s of wall time on 8 cores on 2026-12-25 at commit 7860cfa, in a clean clone with an empty HOME, and ended with SIGNOFF PASS on both configurations.
 
-Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. It took 90 s on one core on 2026-12-25.
+Sign-off loads the kit's `combined` model library, while the IP's users include `sky130.lib.spice` from `libs.tech/ngspice`. `make stdlib` runs the `osc` deck once through that standard library (tt, 1.8 V, 27 °C) in `build/stdlib/`, prints the same figures, and fails on any ngspice error, a missing model or a failed measurement. CI runs it after `signoff run`. Its ngspice run took 121 s on one core in that CI run.
 
 The crossings are corners that pair the passives against temperature, supply and process, which the three sign-off corners do not cover. They are defined in `crossings/`, outside `signoff/`, so CI does not run them. `make crossings` runs the shortest bench of each block, the core admittance bench and `osc` once at each of them, four runs at once, and rewrites the generated crossing runs document (`doc/crossings.md`) with every figure and row verdict that `signoff sim` printed. It took 4.1 min on 2026-12-25.
 
