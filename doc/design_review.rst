@@ -321,3 +321,9 @@ The second core was run on a clean clone and then under conditions that its benc
      - The datasheet states VCM from VDD/2 to 1.0 V.
      - the ``powerup_midrail`` rows
      - Stated, with the hold's behaviour for each case, since the ``powerup_midrail`` rows are met at every corner.
+   * - S6
+     - The datasheet omitted where the 100 kΩ load returns; returned to VCM, the followers must sink it and cannot.
+     - a user's condition is not stated
+     - The load row names VSS; the buffer's description warns.
+     - datasheet
+     - Stated.

@@ -26,7 +26,7 @@ The figures below hold under these conditions, which are those of every bench (`
 | IREF, from a source of at least 100 MΩ | | 1.0 | | µA |
 | VCM, through 1 kΩ with 100 pF at the pin | VDD/2 | 1.0 | 1.0 | V |
 | VREF − VCM, through 10 kΩ | 150 | 200 | 250 | mV |
-| Load on VO1 and on VO2 | 10 pF alone | 10 pF in parallel with 100 kΩ | | |
+| Load on VO1 and on VO2, any resistor returned to VSS | 10 pF alone | 10 pF in parallel with 100 kΩ to VSS | | |
 | EN edge, through 1 kΩ | | 10 | | ns |
 | A steady VCM present before VDD reaches | 1.5 | | | V |
 
@@ -42,7 +42,7 @@ and each Gm is set by its degeneration resistor Rs, as Gm = (2/Rs)·x/(1 + x) wi
 
 While EN is low, a long-channel switch holds node 2 at VREF, a second one holds node 1 at VCM, the detector is reset and the bias block, the detector and the AGC are off. EN may rise after VDD or be tied to it. A supply-good hold (`cells/poweron.spice`) raises the internal enable ENI once EN is high and VDD has passed its threshold. ENI turns on the bias block and the followers' bias. About 110 to 140 µs later the hold raises REL, which opens both switches, starts the OTAs and gm3 at the AGC's preset, releases the detector and starts the AGC's own 40 µs timer for the preset. The delay lets the AGC's reference charge its 20 pF zero capacitor, which is empty after every enable. The loop therefore starts from the target amplitude without needing noise to start, whichever way it was powered.
 
-The preset only has to hold the amplitude where the park put it. Its tail current comes from a beta-multiplier reference whose resistor is five of R's own poly units, so the current is UT over R's poly and follows G1 = 1/R over the passives and the temperature. gm3·R at the preset is 1.177 at tt, 1.167 at ss_cold and 1.201 at ff_hot (`agc_range` bench in the sign-off run named in Characteristics), just above the 1 that the oscillation needs to build. The largest whole-cycle amplitude of VO1 after the release is then 1.1 % (tt), 0.1 % (ss_cold) and 9.4 % (ff_hot) above the final one, and the amplitude is settled within 5 % 0.159, 0.225 and 0.387 ms after EN. ff_hot has the least margin, because its preset is the highest of the three. Before this preset every start overshot by about a third. When the followers start, just after EN, both outputs rise from VSS and overshoot their resting level by about 0.23 V (VO1) and 0.24 V (VO2), and they are back within 20 mV of it 15 µs and 4 µs after EN (osc bench at tt in the sign-off run named in Characteristics, extracted core). The detector is held until REL, so that step does not reach the amplitude loop, but a circuit that reads VO1 or VO2 during the first microseconds will see it.
+The preset only has to hold the amplitude where the park put it. Its tail current comes from a beta-multiplier reference whose resistor is five of R's own poly units, so the current is UT over R's poly and follows G1 = 1/R over the passives and the temperature. gm3·R at the preset is 1.177 at tt, 1.167 at ss_cold and 1.201 at ff_hot (`agc_range` bench in the sign-off run named in Characteristics), just above the 1 that the oscillation needs to build. The largest whole-cycle amplitude of VO1 after the release is then 1.1 % (tt), 0.1 % (ss_cold) and 9.4 % (ff_hot) above the final one, and the amplitude is settled within 5 % 0.159, 0.225 and 0.387 ms after EN. ff_hot has the least margin, because its preset is the highest of the three. Before this preset every start overshot by about a third. When the followers start, just after EN, both outputs rise from VSS and overshoot their resting level before they settle to it. The detector is held until REL, so that step does not reach the amplitude loop, but a circuit that reads VO1 or VO2 during the first microseconds will see it.
 
 | Power-on hold | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -66,13 +66,13 @@ The preset only has to hold the amplitude where the park put it. Its tail curren
 
 The hold opens on two conditions. The first compares a tap of a resistor divider with VCM, so with a steady VCM at 1.0 V the threshold is VCM times 11/7 rising and 11.5/7.5 falling, a resistor ratio that hardly moves over the corners. Without the hold the oscillator meets its rows at 1.55 V at tt and ss_cold, and with it at 1.6 V, just above the threshold. The second is a level of the hold's own, made of device thresholds (a PFET and an NFET diode in series) against another tap of the same divider. It sits at 1.33 to 1.44 V and only matters when VCM follows the supply: with VCM = VDD/2 the comparison is true at any supply, and the level alone keeps ENI low until VDD is high enough for the blocks. Once ENI rises, the release timer counts from a full reset, so REL lags ENI by the full delay whatever VDD was at that moment. With VCM made from VDD the core's park switch conducts little, because VREF is then near 1.05 V, so two lvt switches on REL beside the core's own keep node 2 at VREF and node 1 at VCM until the release.
 
-EN may therefore be tied to VDD with either kind of VCM. The outputs are regulated within 0.39 ms of VDD reaching 95 % at every corner. The figures come from the sign-off run named in Characteristics, with the core extracted and the hold as its schematic.
+EN may therefore be tied to VDD with either kind of VCM. With a 20 µs supply ramp the outputs are regulated within 0.39 ms of VDD reaching 95 % at every corner, with either kind of VCM. Slower ramps take longer when VCM is made from the supply: 0.426 ms at tt with a 1 ms ramp (start table above). No ramp slower than 1 ms is benched. The figures come from the sign-off run named in Characteristics, with the core extracted and the hold as its schematic.
 
-With EN low every block is off and both outputs are pulled to VSS, so the loads draw nothing. The standby current from VDD is 0.28 nA at tt, 0.21 nA at ss_cold and 5.7 nA at ff_hot, loads included. The standby bench feeds IREF from a supply of its own, so these figures do not hold the reference's current, which the bias block sinks to VSS while EN is low.
+With EN low every block is off and both outputs are pulled to VSS, so the loads draw nothing. The standby current from VDD is 0.335 nA at tt, 0.243 nA at ss_cold and 8.61 nA at ff_hot, loads included (Characteristics). The standby bench feeds IREF from a supply of its own, so these figures do not hold the reference's current, which the bias block sinks to VSS while EN is low.
 
 ### Output buffer
 
-Each output is a super source follower with a class-AB sink. An LVT NFET follower in an isolated p-well carries a constant 2.5 µA from a PFET source, and a PFET output device driven from the follower's drain (node X) supplies the load, so the load's current swing does not move the follower's Vgs. The sink (3.4 µA) takes its DC gate bias from a 250 nA diode of its own through 0.8 MΩ of poly and follows X through 3.6 pF of MIM, so it falls as the output PFET rises and the two share the load's current. Neither device cuts off into 10 pF alone, where the least current of either over a cycle at 100 kHz is 0.54 to 0.79 µA. X is compensated by 28 kΩ in series with 13 pF of MOS capacitance to VDD, with 0.7 pF from the far side of the resistor to the output, and the output PFET has 2 kΩ in its source, so a 20 mV step into 10 pF ∥ 100 kΩ overshoots 4.8 to 8.0 %. The follower's gain is 0.986 to 0.987 and it draws 9.94 µA at tt with the specification's load. Its output is settled 0.8 to 2.3 µs after its enable, which is why REL waits for it.
+Each output is a super source follower with a class-AB sink. An LVT NFET follower in an isolated p-well carries a constant 2.5 µA from a PFET source, and a PFET output device driven from the follower's drain (node X) supplies the load, so the load's current swing does not move the follower's Vgs. The sink (3.4 µA) takes its DC gate bias from a 250 nA diode of its own through 0.8 MΩ of poly and follows X through 3.6 pF of MIM, so it falls as the output PFET rises and the two share the load's current. Neither device cuts off into 10 pF alone, where the least current of either over a cycle at 100 kHz is 0.54 to 0.79 µA. X is compensated by 28 kΩ in series with 13 pF of MOS capacitance to VDD, with 0.7 pF from the far side of the resistor to the output, and the output PFET has 2 kΩ in its source, so a 20 mV step into 10 pF ∥ 100 kΩ overshoots 4.8 to 8.0 %. The follower's gain is 0.986 to 0.987 and it draws 9.94 µA at tt with the specification's load. Its output is settled 0.8 to 2.3 µs after its enable, which is why REL waits for it. The output PFET sources the current of a resistive load returned to VSS, as on every bench. A resistive load returned above the outputs' DC level (to VCM, for example) must be sunk by the followers instead, which cannot do it, and the THD row then fails.
 
 | Follower THD at 200 mV | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
